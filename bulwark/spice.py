@@ -14,7 +14,7 @@ SOURCE_OHMS = 1000
 LOAD = "5f"
 WORKERS = 2
 
-PORTS = ("iref pd t0 t1 t2 t3 t4 clr start stop "
+PORTS = ("iref pd settle t0 t1 t2 t3 t4 clr start stop "
          + " ".join(f"ph{k}" for k in range(15)) + " "
          + " ".join(f"ca{k}" for k in range(10)) + " "
          + " ".join(f"cb{k}" for k in range(10)) + " ovf done")
@@ -76,7 +76,7 @@ def macro(setting, events, stop_time, saves, step="20p", extra=""):
     lines = [f"bulwark-tdc macro at {setting.corner}",
              f".include {setting.header}", f".include {setting.netlist}", f".include {ROOT / 'spice' / 'tdc.spice'}",
              "vdd vdd 0 {vdd}", events.pop("reference", reference())]
-    for name in ("pd", "clr", "start", "stop", "t0", "t1", "t2", "t3", "t4"):
+    for name in ("pd", "settle", "clr", "start", "stop", "t0", "t1", "t2", "t3", "t4"):
         lines.append(drive(name, events.get(name, [(0, 0)]), setting.vdd))
     lines.append(f"xdut vdd 0 {PORTS} tdc")
     lines += [f"cload_{name} {name} 0 {LOAD}" for name in OUTPUTS]

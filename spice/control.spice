@@ -36,7 +36,7 @@ cw_y Y VSS 4f $ wire estimate with a tspc clock load
 xs1 VSS m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate capacitor, slows the step to track a ripple stage
 .ends
 
-.subckt control VDD VSS PD CLR STA STO RUN RST SCK DONE
+.subckt control VDD VSS PD CLR STA STO RUN RST CEN SCK DONE
 
 * clear or power-down
 xr1 VDD VSS CLR PD clearn control_nor
@@ -64,6 +64,7 @@ xu6 VDD VSS runb rund control_inv
 cw_runb runb VSS 4f $ slows the freeze to follow the sampler clock
 cw_rund rund VSS 4f $ slows the freeze to follow the sampler clock
 xu2 VDD VSS rund RUN control_drive
+xu9 VDD VSS rund CEN control_drive
 xu3 VDD VSS startn RST control_drive
 xu7 VDD VSS stop clear sckn control_nor
 xu8 VDD VSS sckn sckin control_inv

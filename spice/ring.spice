@@ -1,5 +1,5 @@
 * ring stage
-.subckt ring_stage VDD VSS IN OUT NBIAS PBIAS RUNB ENABLE RESET RESETB TAP
+.subckt ring_stage VDD VSS IN OUT NBIAS PBIAS RUNB ENABLE TAPEN RESET RESETB TAP
 xprun prail RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ rail side: under 0.1 V drop at 240 uA, ss
 xpstarve pupper PBIAS prail VDD sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.35 ad=3.828 as=3.828 pd=26.98 ps=26.98 $ 12 pbias units, mirror ratio 12
 xpinv OUT IN pupper VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ lvt keeps the trip point central at ss
@@ -18,35 +18,42 @@ xpreset OUT RESETB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 a
 
 * tap, nand and inverter
 xptapa tapb OUT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on the node
-xptapb tapb ENABLE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xptapb tapb TAPEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xntapa tapb OUT tapmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on the node
-xntapb tapmid ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xntapb tapmid TAPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xptapout TAP tapb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the nand, hvt for leakage
 xntapout TAP tapb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the nand
 cw_out OUT VSS 3f $ wire estimate
 .ends
 
-.subckt ring VDD VSS PD IB RUN RST N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 CKA CKB
+.subckt ring VDD VSS PD IB RUN RST CEN NB PB NG PG N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 CKA CKB
 
 * bias
-xnbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nbias unit, strong inversion
-xnmirror pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one nbias unit, pbias branch equals IB
-xpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ pbias unit, strong inversion
-cw_ib IB VSS 20f $ wire estimate
-cw_pbias pbias VSS 20f $ wire estimate
+xnbias NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nbias unit, strong inversion
+xnmirror PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one nbias unit, pbias branch equals IB
+xpbias PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ pbias unit, strong inversion
+cw_nb NB VSS 20f $ wire estimate
+cw_pb PB VSS 20f $ wire estimate
 
 * power-down clamps
-xnclamp IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the nbias line within a few ns
-xpclamp pbias pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fills the pbias line within a few ns at ss
+xnclamp NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the nbias line within a few ns
+xpclamp PB pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fills the pbias line within a few ns at ss
 xnpd pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xppd pdb PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load, hvt for leakage
 
 * run and enable
 xnrunb runb RUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 run gates of 6 um
 xprunb runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 run gates of 6 um
-xnenable enable runb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 15 run gates and 15 tap gates
-xpenable enable runb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 run gates and 15 tap gates, hvt for leakage
+xnenable enable runb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 15 run gates
+xpenable enable runb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 run gates, hvt for leakage
 cw_runb runb VSS 15f $ wire estimate
+
+* tap enable from the count enable
+xncenb cenb CEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load
+xpcenb cenb CEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load, hvt for leakage
+xntapen tapen cenb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 tap gates
+xptapen tapen cenb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 tap gates, hvt for leakage
+cw_tapen tapen VSS 15f $ wire estimate
 cw_enable enable VSS 15f $ wire estimate
 
 * reset
@@ -59,19 +66,19 @@ cw_reset reset VSS 10f $ wire estimate
 
 * stages
 * Nodes 0, 1 and the odd nodes reset low, the even nodes from 2 reset high.
-xstage0 VDD VSS N14 N0 IB pbias runb enable reset VDD CKA ring_stage
-xstage1 VDD VSS N0 N1 IB pbias runb enable reset VDD CKB ring_stage
-xstage2 VDD VSS N1 N2 IB pbias runb enable VSS resetb tap2 ring_stage
-xstage3 VDD VSS N2 N3 IB pbias runb enable reset VDD tap3 ring_stage
-xstage4 VDD VSS N3 N4 IB pbias runb enable VSS resetb tap4 ring_stage
-xstage5 VDD VSS N4 N5 IB pbias runb enable reset VDD tap5 ring_stage
-xstage6 VDD VSS N5 N6 IB pbias runb enable VSS resetb tap6 ring_stage
-xstage7 VDD VSS N6 N7 IB pbias runb enable reset VDD tap7 ring_stage
-xstage8 VDD VSS N7 N8 IB pbias runb enable VSS resetb tap8 ring_stage
-xstage9 VDD VSS N8 N9 IB pbias runb enable reset VDD tap9 ring_stage
-xstage10 VDD VSS N9 N10 IB pbias runb enable VSS resetb tap10 ring_stage
-xstage11 VDD VSS N10 N11 IB pbias runb enable reset VDD tap11 ring_stage
-xstage12 VDD VSS N11 N12 IB pbias runb enable VSS resetb tap12 ring_stage
-xstage13 VDD VSS N12 N13 IB pbias runb enable reset VDD tap13 ring_stage
-xstage14 VDD VSS N13 N14 IB pbias runb enable VSS resetb tap14 ring_stage
+xstage0 VDD VSS N14 N0 NG PG runb enable tapen reset VDD CKA ring_stage
+xstage1 VDD VSS N0 N1 NG PG runb enable tapen reset VDD CKB ring_stage
+xstage2 VDD VSS N1 N2 NG PG runb enable tapen VSS resetb tap2 ring_stage
+xstage3 VDD VSS N2 N3 NG PG runb enable tapen reset VDD tap3 ring_stage
+xstage4 VDD VSS N3 N4 NG PG runb enable tapen VSS resetb tap4 ring_stage
+xstage5 VDD VSS N4 N5 NG PG runb enable tapen reset VDD tap5 ring_stage
+xstage6 VDD VSS N5 N6 NG PG runb enable tapen VSS resetb tap6 ring_stage
+xstage7 VDD VSS N6 N7 NG PG runb enable tapen reset VDD tap7 ring_stage
+xstage8 VDD VSS N7 N8 NG PG runb enable tapen VSS resetb tap8 ring_stage
+xstage9 VDD VSS N8 N9 NG PG runb enable tapen reset VDD tap9 ring_stage
+xstage10 VDD VSS N9 N10 NG PG runb enable tapen VSS resetb tap10 ring_stage
+xstage11 VDD VSS N10 N11 NG PG runb enable tapen reset VDD tap11 ring_stage
+xstage12 VDD VSS N11 N12 NG PG runb enable tapen VSS resetb tap12 ring_stage
+xstage13 VDD VSS N12 N13 NG PG runb enable tapen reset VDD tap13 ring_stage
+xstage14 VDD VSS N13 N14 NG PG runb enable tapen VSS resetb tap14 ring_stage
 .ends

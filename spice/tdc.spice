@@ -1,6 +1,6 @@
 * bulwark-tdc macro: connects the blocks
 
-.subckt tdc VDD VSS IREF PD T0 T1 T2 T3 T4 CLR START STOP
+.subckt tdc VDD VSS IREF PD SETTLE T0 T1 T2 T3 T4 CLR START STOP
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14
 + CA0 CA1 CA2 CA3 CA4 CA5 CA6 CA7 CA8 CA9
 + CB0 CB1 CB2 CB3 CB4 CB5 CB6 CB7 CB8 CB9 OVF DONE
@@ -12,13 +12,14 @@ cw_ib ib VSS 10f $ wire estimate, dac to ring
 * input buffers and control
 xstart VDD VSS START sta schmitt
 xstop VDD VSS STOP sto schmitt
-xcontrol VDD VSS PD CLR sta sto run rst sck DONE control
+xcontrol VDD VSS PD CLR sta sto run rst cen sck DONE control
+cw_cen cen VSS 10f $ wire estimate, control to ring
 cw_run run VSS 20f $ wire estimate, along the ring
 cw_rst rst VSS 20f $ wire estimate, along the ring
 cw_sck sck VSS 20f $ wire estimate, along the samplers
 
 * ring
-xring VDD VSS PD ib run rst n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 cka ckb ring
+xring VDD VSS PD ib run rst cen ib pb ib pb n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 cka ckb ring
 cw_cka cka VSS 5f $ wire estimate, tap to counter
 cw_ckb ckb VSS 5f $ wire estimate, tap to counter
 

@@ -247,7 +247,7 @@ BENCH_CURRENTS = (14e-6, 26e-6)
 
 def loaded_ring(ib_node="ib", pd="0", run="run", rst="rst"):
     """The ring with its fifteen samplers, their clock held low, as the macro loads it."""
-    lines = [f"xring vdd 0 {pd} {ib_node} {run} {rst} {' '.join(f'n{k}' for k in range(15))} cka ckb ring",
+    lines = [f"xring vdd 0 {pd} {ib_node} {run} {rst} {run} {ib_node} pb {ib_node} pb {' '.join(f'n{k}' for k in range(15))} cka ckb ring",
              "ccka cka 0 5f", "cckb ckb 0 5f"]
     lines += [f"xs{k} vdd 0 ck n{k} n{(k + 1) % 15} q{k} qb{k} sampler\ncq{k} q{k} 0 5f\ncqb{k} qb{k} 0 5f" for k in range(15)]
     return "\n".join(lines)
