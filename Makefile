@@ -2,21 +2,25 @@ SHELL := /bin/bash
 CONFIG := signoff/tdc.toml
 PYTHON ?= python3
 
-.PHONY: typ tables corners mismatch check test layout extract wake datasheet
+.PHONY: deps typ tables corners mismatch check test layout extract wake datasheet
 
-typ:
+# the python packages that the benches and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+typ: deps
 	signoff sim $(CONFIG) typ --corner tt --out build/typ
 
-tables:
+tables: deps
 	$(PYTHON) -m bulwark.tables build/tables
 
-corners:
-	signoff sim $(CONFIG) trim conv dnl pd release --corner tt,ss,ff --out build/corners
+corners: deps
+	signoff sim $(CONFIG) trim conv dnl pd release stability --corner tt,ss,ff --out build/corners
 
-mismatch:
+mismatch: deps
 	signoff sim $(CONFIG) dnl --corner tt --samples 20 --out build/mismatch
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 check: test

@@ -1,6 +1,7 @@
 """Merge the phase word and the two counts into a code of 125 ps steps."""
 
 import math
+import numbers
 
 STAGES = 15
 PHASES = 2 * STAGES
@@ -46,30 +47,36 @@ def count_range(crossings, first_edge, early=FREEZE_EARLY, late=FREEZE_LATE):
     return edges_before(crossings + early, first_edge), edges_before(crossings + 1 + late, first_edge)
 
 
-def _bits(value, width, name):
-    if isinstance(value, int):
-        if not 0 <= value < 1 << width:
-            raise DecodeError(f"{name} = {value} does not fit {width} bits")
-        return value
+def _is_bit(value):
+    return isinstance(value, numbers.Integral) and value in (0, 1)
+
+
+def _bit_list(value, width, name):
+    if isinstance(value, (str, bytes)) or not hasattr(value, "__iter__"):
+        raise DecodeError(f"{name} = {value!r} is not a list of bits")
     bits = list(value)
     if len(bits) != width:
         raise DecodeError(f"{name} has {len(bits)} bits, not {width}")
-    if any(bit not in (0, 1) for bit in bits):
-        raise DecodeError(f"{name} holds a bit that is neither 0 nor 1")
-    return sum(bit << index for index, bit in enumerate(bits))
+    if not all(_is_bit(bit) for bit in bits):
+        raise DecodeError(f"{name} holds a bit that is not an integer 0 or 1")
+    return [int(bit) for bit in bits]
+
+
+def _bits(value, width, name):
+    if isinstance(value, numbers.Integral) and not isinstance(value, bool):
+        if not 0 <= value < 1 << width:
+            raise DecodeError(f"{name} = {value} does not fit {width} bits")
+        return int(value)
+    return sum(bit << index for index, bit in enumerate(_bit_list(value, width, name)))
 
 
 def decode(ph, ca, cb, ovf, early=FREEZE_EARLY, late=FREEZE_LATE):
     """Code = 30 N + p. PH[0] first; CA and CB as integers or bit lists with bit 0 first."""
-    if ovf not in (0, 1, False, True):
-        raise DecodeError(f"OVF = {ovf!r} is not a bit")
+    if not _is_bit(ovf):
+        raise DecodeError(f"OVF = {ovf!r} is not an integer 0 or 1")
     if ovf:
         raise DecodeError("OVF is set: the interval is beyond the range")
-    if isinstance(ph, int):
-        raise DecodeError("PH must be given as 15 bits")
-    word = tuple(ph)
-    if len(word) != STAGES:
-        raise DecodeError(f"PH has {len(word)} bits, not {STAGES}")
+    word = tuple(_bit_list(ph, STAGES, "PH"))
     count_a, count_b = _bits(ca, WIDTH, "CA"), _bits(cb, WIDTH, "CB")
     if word not in WORDS:
         fronts = sum(word[k] != word[k - 1] for k in range(STAGES))
@@ -93,4 +100,9 @@ def decode(ph, ca, cb, ovf, early=FREEZE_EARLY, late=FREEZE_LATE):
     low, high = count_range(code, other_edge, early, late)
     if (other_count - low) % MODULUS > high - low:
         raise DecodeError(f"C{other} = {other_count} disagrees with C{chosen} = {count} at phase {phase}")
+
+    # counter A wrapping sets OVF, so a code that needs the wrap is garbled
+    low_a, _ = count_range(code, EDGE_A, early, late)
+    if low_a + (count_a - low_a) % MODULUS >= MODULUS:
+        raise DecodeError(f"code {code} needs counter A to have wrapped, but OVF is clear")
     return code

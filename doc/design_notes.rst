@@ -143,6 +143,14 @@ First clock of the offset staircase
    unsettled latch, so every sampler with a falling input showed a second flip. The first step is
    applied twice and its decision dropped.
 
+LSB read from the search's table
+   The trim bench reported the period that the search read at its code, over 8 periods inside the
+   start transient, on a deck without the control, the counters or their wires. Measured on the whole
+   macro at the same code, over 8 periods from 40 ns after START, the LSB at tt, 27 C came out 122.3 ps
+   against the table's 124.6 ps (and 123.6 against 125.3 ps at -40 C), because the first periods after
+   START run long. The trim bench now runs the search and the measurement in one ngspice session on
+   the macro's own deck and prints the table's value only beside the measured one.
+
 Netlists
 --------
 

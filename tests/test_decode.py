@@ -1,88 +1,131 @@
 import pytest
 
-from bulwark.decode import EDGE_A, EDGE_B, PHASES, DecodeError, decode, edges_before, phase_word
+from bulwark.decode import DecodeError, decode
 
-# freeze delays from the sampler clock to the last counted edge, in LSB: none,
-# the typical corner's 2.5 and the slow corner's 6
+# the reset pattern, as typed from the ring schematic: N0 and N1 low, then alternating from N2 high
+RESET = [0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
+
+# times in LSB after START: transition j moves node j mod 15 at j - 0.5, and pair (k, k + 1)
+# crosses at the whole LSB between its two transitions. N1 first rises at transition 1 and N0 at
+# transition 15, so counter B counts at 0.5 + 30 m and counter A at 14.5 + 30 m.
+FIRST_EDGE_B, FIRST_EDGE_A = 0.5, 14.5
+
+# freeze delays from the sampler clock to the last counted edge, in LSB
 FREEZES = (0.0, 2.5, 6.0)
 
 
-def word(crossings, sampled_at, freeze):
-    """What the macro holds: the samplers saw the crossings, the counters ran on until the freeze."""
+def ring_word(crossings, sampled_at, freeze):
+    """What the macro holds, from a model of the ring written here: sampler k flips at each
+    crossing of its pair (crossing c is of pair c mod 15), and the counters run on until the freeze."""
+    word = list(RESET)
+    for crossing in range(1, crossings + 1):
+        word[crossing % 15] ^= 1
     stop = crossings + sampled_at + freeze
-    return phase_word(crossings), edges_before(stop, EDGE_A) % 1024, edges_before(stop, EDGE_B) % 1024
+
+    def counted(first):
+        return sum(1 for m in range(crossings // 30 + 2) if first + 30 * m < stop)
+    return word, counted(FIRST_EDGE_A) % 1024, counted(FIRST_EDGE_B) % 1024
 
 
 @pytest.mark.parametrize("freeze", FREEZES)
 @pytest.mark.parametrize("periods", (0, 1, 7, 511, 1022))
 def test_every_phase_next_to_both_counter_edges(periods, freeze):
-    for phase in range(PHASES):
-        crossings = periods * PHASES + phase
+    for phase in range(30):
+        crossings = periods * 30 + phase
         for sampled_at in (0.01, 0.5, 0.99):
-            assert decode(*word(crossings, sampled_at, freeze), 0) == crossings
+            assert decode(*ring_word(crossings, sampled_at, freeze), 0) == crossings
 
 
-def test_counter_edges_lie_where_the_ring_puts_them():
-    assert edges_before(0.4, EDGE_B) == 0 and edges_before(0.6, EDGE_B) == 1
-    assert edges_before(14.4, EDGE_A) == 0 and edges_before(14.6, EDGE_A) == 1
-    assert edges_before(30.6, EDGE_B) == 2
+# phase words typed by hand: after p crossings, samplers 1 to p (mod 15) have flipped from RESET
+WORDS = {
+    0: "001010101010101",
+    1: "011010101010101",
+    2: "010010101010101",
+    8: "010101010010101",
+    5: "010101101010101",
+    14: "010101010101010",
+    15: "110101010101010",
+    16: "100101010101010",
+    29: "101010101010101",
+}
+
+
+def bits(text):
+    return [int(character) for character in text]
+
+
+@pytest.mark.parametrize("phase, ca, cb, code", [
+    (0, 5, 5, 150), (0, 5, 6, 150),
+    (1, 0, 1, 1), (2, 0, 1, 2),
+    (8, 3, 4, 98), (14, 3, 4, 104), (14, 4, 4, 104),
+    (15, 4, 4, 105), (16, 6, 6, 166), (29, 6, 6, 179),
+    (8, 1023, 1023, 30668),
+])
+def test_hand_typed_words(phase, ca, cb, code):
+    assert decode(bits(WORDS[phase]), ca, cb, 0) == code
 
 
 def test_bit_lists_are_read_least_significant_first():
-    ph, ca, cb = word(3 * PHASES + 20, 0.5, 2.5)
-    ca_bits = [ca >> k & 1 for k in range(10)]
-    cb_bits = [cb >> k & 1 for k in range(10)]
-    assert decode(list(ph), ca_bits, cb_bits, 0) == 3 * PHASES + 20
-    assert decode(list(ph), ca_bits[::-1], cb_bits[::-1], 0) != 3 * PHASES + 20 if ca_bits != ca_bits[::-1] else True
+    six = [0, 1, 1, 0, 0, 0, 0, 0, 0, 0]
+    assert decode(bits(WORDS[16]), six, six, 0) == 166
+    assert decode(bits(WORDS[16]), six[::-1], six[::-1], 0) == 30 * 383 + 16
 
 
 def test_a_wrapped_counter_b_still_decodes():
-    crossings = 1023 * PHASES + 5
-    ph, ca, cb = word(crossings, 0.5, 2.5)
-    assert cb == 0
-    assert decode(ph, ca, cb, 0) == crossings
+    # 1023 periods and 5 crossings: counter B has wrapped to 0, counter A reads 1023
+    assert decode(bits(WORDS[5]), 1023, 0, 0) == 1023 * 30 + 5
+
+
+def test_a_count_that_needs_counter_a_to_wrap_without_ovf_is_refused():
+    with pytest.raises(DecodeError, match="wrapped"):
+        decode(bits(WORDS[8]), 0, 0, 0)
+    with pytest.raises(DecodeError, match="wrapped"):
+        decode(bits(WORDS[29]), 0, 0, 0)
 
 
 def test_two_fronts_are_refused():
-    ph = list(phase_word(7))
-    ph[11] ^= 1
     with pytest.raises(DecodeError, match="no phase word"):
-        decode(ph, 1, 1, 0)
+        decode(bits("010101010011101"), 1, 1, 0)
 
 
 def test_counters_that_disagree_are_refused():
-    ph, ca, cb = word(4 * PHASES + 20, 0.5, 2.5)
-    for wrong in ((ca + 2) % 1024, (ca - 1) % 1024):
+    for ca, cb in ((7, 6), (4, 6), (6, 9)):
         with pytest.raises(DecodeError, match="disagrees"):
-            decode(ph, wrong, cb, 0)
-    with pytest.raises(DecodeError, match="disagrees"):
-        decode(ph, ca, (cb + 3) % 1024, 0)
+            decode(bits(WORDS[16]), ca, cb, 0)
 
 
 def test_overflow_is_refused():
-    ph, ca, cb = word(100, 0.5, 2.5)
-    with pytest.raises(DecodeError, match="OVF"):
-        decode(ph, ca, cb, 1)
-    with pytest.raises(DecodeError, match="not a bit"):
-        decode(ph, ca, cb, 2)
+    with pytest.raises(DecodeError, match="OVF is set"):
+        decode(bits(WORDS[16]), 6, 6, 1)
 
 
-@pytest.mark.parametrize("ph, ca, cb", [
-    ([0] * 14, 0, 0),
-    ([0] * 16, 0, 0),
-    (phase_word(3), [0] * 9, 0),
-    (phase_word(3), 0, [0] * 11),
-    (phase_word(3), 1024, 0),
-    (phase_word(3), 0, -1),
-    (phase_word(3), [0] * 9 + [2], 0),
-    (0b001010101010101, 0, 0),
+@pytest.mark.parametrize("ph, ca, cb, ovf", [
+    (bits(WORDS[1])[:14], 0, 1, 0),
+    (bits(WORDS[1]) + [0], 0, 1, 0),
+    (bits(WORDS[1]), [0] * 9, 1, 0),
+    (bits(WORDS[1]), 0, [1] + [0] * 10, 0),
+    (bits(WORDS[1]), 1024, 1, 0),
+    (bits(WORDS[1]), 0, -1, 0),
+    (bits(WORDS[1]), [0] * 9 + [2], 1, 0),
+    (0b011010101010101, 0, 1, 0),
+    ("011010101010101", 0, 1, 0),
+    (None, 0, 1, 0),
+    (bits(WORDS[1]), None, 1, 0),
+    (bits(WORDS[1]), 0, None, 0),
+    (bits(WORDS[1]), 0, 1, None),
+    (bits(WORDS[1]), 0.0, 1, 0),
+    (bits(WORDS[1]), float("nan"), 1, 0),
+    (bits(WORDS[1])[:-1] + [1.0], 0, 1, 0),
+    (bits(WORDS[1])[:-1] + [float("nan")], 0, 1, 0),
+    (bits(WORDS[1])[:-1] + [None], 0, 1, 0),
+    (bits(WORDS[1]), 0, 1, 0.5),
+    (bits(WORDS[1]), 0, 1, 2),
 ])
-def test_wrong_widths_and_values_are_refused(ph, ca, cb):
+def test_garbled_inputs_are_refused_with_a_named_error(ph, ca, cb, ovf):
     with pytest.raises(DecodeError):
-        decode(ph, ca, cb, 0)
+        decode(ph, ca, cb, ovf)
 
 
 def test_a_too_wide_freeze_window_is_refused():
-    ph, ca, cb = word(PHASES, 0.5, 2.5)
     with pytest.raises(DecodeError, match="too wide"):
-        decode(ph, ca, cb, 0, early=-1, late=20)
+        decode(bits(WORDS[0]), 1, 1, 0, early=-1, late=20)

@@ -1,8 +1,9 @@
 import numpy
 import pytest
 
-from bulwark.measure import (MeasureError, dnl, elapsed, flip_point, level_crossings, linearity, mean_current,
-                             mean_power, pair_crossings, ring_crossings, settle_time, word_error)
+from bulwark.measure import (MeasureError, dnl, elapsed, flip_point, level_crossings, line_weighted_frequency, linearity,
+                             logic_level, mean_current, mean_power, pair_crossings, ring_crossings, ring_frequency,
+                             settle_time, settle_to, word_error)
 
 VDD = 1.8
 LSB = 125e-12
@@ -130,14 +131,18 @@ def test_settle_time_refuses_a_ring_still_moving_at_the_end():
 def test_mean_power_adds_the_reference_and_averages_only_the_window():
     time = numpy.linspace(0, 100e-9, 1001)
     current = numpy.where(time < 50e-9, -200e-6, -100e-6)
-    assert mean_power(time, current, VDD, 60e-9, 90e-9) == pytest.approx((100e-6 + 10e-6) * VDD, rel=1e-6)
-    assert mean_power(time, current, VDD, 0, 100e-9) == pytest.approx((150e-6 + 10e-6) * VDD, rel=1e-3)
+    reference = numpy.full_like(time, 10e-6)
+    assert mean_power(time, current, reference, VDD, 60e-9, 90e-9) == pytest.approx((100e-6 + 10e-6) * VDD, rel=1e-6)
+    assert mean_power(time, current, reference, VDD, 0, 100e-9) == pytest.approx((150e-6 + 10e-6) * VDD, rel=1e-3)
+    assert mean_power(time, current, 2 * reference, VDD, 60e-9, 90e-9) == pytest.approx((100e-6 + 20e-6) * VDD, rel=1e-6)
     with pytest.raises(MeasureError):
-        mean_power(time, current, VDD, 60e-9, 200e-9)
+        mean_power(time, current, reference, VDD, 60e-9, 200e-9)
     with pytest.raises(MeasureError):
-        mean_power(time, current[:-1], VDD, 10e-9, 20e-9)
+        mean_power(time, current[:-1], reference, VDD, 10e-9, 20e-9)
     with pytest.raises(MeasureError):
-        mean_power(time, numpy.where(time > 5e-8, numpy.nan, current), VDD, 10e-9, 20e-9)
+        mean_power(time, numpy.where(time > 5e-8, numpy.nan, current), reference, VDD, 10e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        mean_power(time, current, None, VDD, 10e-9, 20e-9)
 
 
 def test_mean_current_of_a_step():
@@ -168,3 +173,86 @@ def test_flip_point_refuses_no_flip_two_flips_or_a_falling_flip():
         flip_point(steps, steps < 0)
     with pytest.raises(MeasureError):
         flip_point(steps, (steps > 0)[:-1])
+
+
+def square(time, period, first_rise):
+    phase = numpy.mod(time - first_rise, period) / period
+    return numpy.where((time >= first_rise) & (phase < 0.5), VDD, 0.0) * 1.0
+
+
+def test_ring_frequency_of_a_known_square_wave():
+    time = numpy.arange(0, 60e-9, 1e-12)
+    node = edge(time, 0, True) * 0
+    period = 3.75e-9
+    for k in range(15):
+        node = numpy.maximum(node, edge(time, 2e-9 + k * period, True) - edge(time, 2e-9 + (k + 0.5) * period, True))
+    frequency = ring_frequency(time, node, VDD, 5e-9, 4)
+    assert frequency == pytest.approx(1 / period, rel=1e-4)
+    assert ring_frequency(time, node, VDD, 0, 8) == pytest.approx(1 / period, rel=1e-4)
+    with pytest.raises(MeasureError, match="needed"):
+        ring_frequency(time, node, VDD, 50e-9, 8)
+    with pytest.raises(MeasureError):
+        ring_frequency(time, node, VDD, 0, 0)
+    with pytest.raises(MeasureError):
+        ring_frequency(time, numpy.where(time > 30e-9, numpy.nan, node), VDD, 0, 4)
+
+
+def test_logic_levels_and_the_band_between_them():
+    assert logic_level("PH3", 0.1, VDD) == 0
+    assert logic_level("PH3", 1.7, VDD) == 1
+    assert logic_level("PH3", 0.35, VDD) == 0 and logic_level("PH3", 1.45, VDD) == 1
+    for middle in (0.37, 0.9, 1.43):
+        with pytest.raises(MeasureError, match="CA7"):
+            logic_level("CA7", middle, VDD)
+    for garbled in (float("nan"), None, "1"):
+        with pytest.raises(MeasureError):
+            logic_level("OVF", garbled, VDD)
+
+
+def test_settle_to_a_given_final_frequency():
+    # period = 3.75 ns (1 + 0.2 exp(-t / 30 ns)): within 1 % once 0.2 exp(-t / 30 ns) < 0.01, at 89.9 ns
+    edges, time = [0.0], 0.0
+    while time < 400e-9:
+        time += 3.75e-9 * (1 + 0.2 * numpy.exp(-time / 30e-9))
+        edges.append(time)
+    settle = settle_to(edges, 0.0, 1 / 3.75e-9)
+    assert 86e-9 < settle < 95e-9
+    assert settle_to(numpy.array(edges) + 20e-9, 20e-9, 1 / 3.75e-9) == pytest.approx(settle)
+    # a final frequency 2 % off is never reached
+    with pytest.raises(MeasureError, match="still"):
+        settle_to(edges, 0.0, 1.02 / 3.75e-9)
+    with pytest.raises(MeasureError):
+        settle_to(edges[:4], 0.0, 1 / 3.75e-9)
+    with pytest.raises(MeasureError):
+        settle_to(edges, 0.0, float("nan"))
+    with pytest.raises(MeasureError):
+        settle_to(edges[::-1], 0.0, 1 / 3.75e-9)
+
+
+def test_line_weighted_frequency_moves_with_the_lines():
+    low = (260e6, (0.600, 1.100))
+    high = (266e6, (0.610, 1.090))
+    assert line_weighted_frequency(262e6, (0.600, 1.100), (0.605, 1.095), low, high) == pytest.approx(265e6)
+    assert line_weighted_frequency(262e6, (0.605, 1.095), (0.600, 1.100), low, high) == pytest.approx(259e6)
+    assert line_weighted_frequency(262e6, (0.600, 1.100), (0.605, 1.100), low, high) == pytest.approx(263.5e6)
+    assert line_weighted_frequency(262e6, (0.600, 1.100), (0.605, 1.100), high, low) == pytest.approx(263.5e6)
+    with pytest.raises(MeasureError):
+        line_weighted_frequency(262e6, (0.600, 1.100), (0.605,), low, high)
+    with pytest.raises(MeasureError):
+        line_weighted_frequency(262e6, (0.600, float("nan")), (0.605, 1.095), low, high)
+    with pytest.raises(MeasureError):
+        line_weighted_frequency(262e6, (0.600, 1.100), (0.605, 1.095), low, (266e6, (0.600, 1.090)))
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "3"])
+def test_garbled_inputs_to_the_figures_are_refused(bad):
+    with pytest.raises(MeasureError):
+        word_error([10, bad], [10, 11])
+    with pytest.raises(MeasureError):
+        linearity((20e-9, 57.3e-9, 180e-9), [160, bad, 1440])
+    with pytest.raises(MeasureError):
+        dnl([0, 1e-10, bad], 3.75e-9)
+    with pytest.raises(MeasureError):
+        dnl([0, 1e-10], bad)
+    with pytest.raises(MeasureError):
+        settle_time([0, 1e-9, bad, 3e-9], 0)

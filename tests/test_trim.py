@@ -1,6 +1,6 @@
 import pytest
 
-from bulwark.trim import CODES, TARGET, search, search_table
+from bulwark.trim import CODES, TARGET, TrimError, search, search_table
 
 
 def table(frequency_of_code):
@@ -47,5 +47,23 @@ def test_six_steps_at_most_and_only_five_at_code_31():
 
 
 def test_a_short_table_is_refused():
-    with pytest.raises(ValueError, match="not 32"):
+    with pytest.raises(TrimError, match="not 32"):
         search_table([266.7e6] * 31)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), -1.0, "270", True])
+def test_a_table_with_a_bad_entry_is_refused_wherever_it_lies(bad):
+    for position in (0, 12, 16, 31):
+        frequencies = linear(250e6, 1e6)
+        frequencies[position] = bad
+        with pytest.raises(TrimError, match=f"code {position}"):
+            search_table(frequencies)
+
+
+def test_a_count_that_is_not_a_number_is_refused():
+    with pytest.raises(TrimError, match="code 16"):
+        search(lambda code: float("nan"))
+    with pytest.raises(TrimError):
+        search(lambda code: None)
+    with pytest.raises(TrimError):
+        search_table(None)

@@ -1,0 +1,58 @@
+"""Release from a long power-down with the held code: the time to 1 % of the final frequency,
+the final frequency taken from the lines' settled DC voltages."""
+
+import numpy
+
+from bulwark import measure
+from bulwark.benches import search
+from bulwark.spice import Session, Setting, SimulationError, code_events, macro_deck
+
+CLOCK = 1 / 32e6
+SETTLE_CLOCKS = 7
+RELEASE = 5e-9
+RUN = 300e-9
+TAIL_PERIODS = 8
+LINES = ("ng", "nb", "pg", "pb")
+
+
+def line_pair(voltages):
+    return voltages["ng"], voltages["pg"]
+
+
+def figures():
+    setting = Setting()
+    with Session(setting, "release", macro_deck(setting, "release")) as session:
+        code, saturated, table = search.search(session)
+        neighbour = code + 1 if code + 1 in table else code - 1
+        if neighbour not in table:
+            neighbour = code + 1 if code < 31 else code - 1
+            table[neighbour] = search.frequency(session, f"search{neighbour:02d}", neighbour, search.SEARCH_SKIP, search.SEARCH_PERIODS)
+        running = {"clr": [(0, 1)]}
+        settled = {step: session.operating_point(code_events(step) | running, LINES) for step in (code, neighbour)}
+
+        # lines discharged as after any length of power-down; PD falls, IREF steps on and the
+        # ring starts at the same instant, SETTLE high for seven clocks
+        handover = RELEASE + SETTLE_CLOCKS * CLOCK
+        events = code_events(code) | {"pd": [(0, 1), (RELEASE, 0)], "settle": [(0, 0), (RELEASE, 1), (handover, 0)],
+                                      "clr": [(0, 1), (RELEASE - 1e-9, 0)], "start": [(0, 0), (RELEASE, 1)]}
+        saves = ["v(n0)"] + [f"v({line})" for line in LINES]
+        time, values = session.transient("release", events, RELEASE + RUN, saves, reference_on=RELEASE)
+
+    column = {line: values[:, 1 + index] for index, line in enumerate(LINES)}
+    at_handover = {line: float(numpy.interp(handover, time, column[line])) for line in LINES}
+
+    # final: the run's last periods, moved to the lines' DC voltages through the ring's Hz per volt
+    edges = measure.level_crossings(time, values[:, 0], setting.vdd / 2)
+    if len(edges) <= TAIL_PERIODS:
+        raise SimulationError(f"release: {len(edges)} rising edges of N0, more than {TAIL_PERIODS} needed")
+    tail = (time >= edges[-1 - TAIL_PERIODS]) & (time <= edges[-1])
+    tail_frequency = TAIL_PERIODS / (edges[-1] - edges[-1 - TAIL_PERIODS])
+    tail_lines = (column["ng"][tail].mean(), column["pg"][tail].mean())
+    low, high = sorted((code, neighbour))
+    final = measure.line_weighted_frequency(tail_frequency, tail_lines, line_pair(settled[code]),
+                                            (table[low], line_pair(settled[low])), (table[high], line_pair(settled[high])))
+    dc = settled[code]
+    return {"code": code, "saturated": int(saturated), "settle_ns": 1e9 * measure.settle_to(edges, RELEASE, final),
+            "final_mhz": final / 1e6,
+            "ng_nb_handover_mv": 1e3 * (at_handover["ng"] - at_handover["nb"]), "pg_pb_handover_mv": 1e3 * (at_handover["pg"] - at_handover["pb"]),
+            "ng_nb_dc_mv": 1e3 * (dc["ng"] - dc["nb"]), "pg_pb_dc_mv": 1e3 * (dc["pg"] - dc["pb"])}

@@ -1,0 +1,53 @@
+"""The trim search on the macro, in the bench's own ngspice session."""
+
+from bulwark import decode, measure, trim
+from bulwark.spice import SimulationError, code_events
+
+START = 1e-9
+SEARCH_SKIP = 4e-9
+SEARCH_PERIODS = 4
+LSB_SKIP = 40e-9
+LSB_PERIODS = 8
+LONGEST_PERIOD = 5.5e-9
+
+
+def run_events(code, start=START):
+    """CLR through the operating point, START at the given time; each run starts from the
+    operating point at its code, where the filtered lines sit at their settled voltages."""
+    events = code_events(code)
+    events["clr"] = [(0, 1), (start - 0.5e-9, 0)]
+    events["start"] = [(0, 0), (start, 1)]
+    return events
+
+
+def frequency(session, label, code, skip, periods, known=None):
+    """The ring's mean frequency over periods of N0, from skip after START. A code runs at least
+    as fast as any lower code in known (code to frequency), which bounds the run's length."""
+    slower = [known[other] for other in (known or {}) if other <= code]
+    bounds = [min(LONGEST_PERIOD, 1.05 / max(slower))] if slower else []
+    # one longer run when the bound from a lower code was too short
+    for longest in bounds + [LONGEST_PERIOD]:
+        stop = START + skip + (periods + 1) * longest
+        time, values = session.transient(label, run_events(code), stop, ["v(n0)"])
+        try:
+            return measure.ring_frequency(time, values[:, 0], session.setting.vdd, START + skip, periods)
+        except measure.MeasureError as error:
+            problem = error
+    raise SimulationError(f"{session.name}, {label}: {problem}")
+
+
+def search(session):
+    """The wake-up logic's search; returns the code, whether it saturated, and the frequency
+    that the search read at every code it visited."""
+    frequencies = {}
+
+    def count(code):
+        frequencies[code] = frequency(session, f"search{code:02d}", code, SEARCH_SKIP, SEARCH_PERIODS, frequencies)
+        return frequencies[code] * trim.WINDOW
+
+    code, saturated, _ = trim.search(count)
+    return code, saturated, frequencies
+
+
+def lsb_ps(frequency_hz):
+    return 1e12 / (decode.PHASES * frequency_hz)
