@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/tdc.toml
 PYTHON ?= python3
 
-.PHONY: deps typ tables corners mismatch check test layout extract wake datasheet
+.PHONY: deps typ tables corners mismatch crossings check test layout extract wake datasheet
 
 # the python packages that the benches and tests import
 deps:
@@ -19,6 +19,9 @@ corners: deps
 
 mismatch: deps
 	signoff sim $(CONFIG) dnl --corner tt --samples 20 --out build/mismatch
+
+crossings: deps
+	signoff sim benches/crossings.toml trim pd -j $$(nproc) --out build/crossings
 
 test: deps
 	$(PYTHON) -m pytest -q tests

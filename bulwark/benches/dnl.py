@@ -14,15 +14,15 @@ OPEN_OHMS = 1e12
 
 # one cycle of the ramp runs (ns from its start): clear, nodes back to their starting rails,
 # START, STOP, both low again, and the read of PH
-CYCLE = 2.6e-9
-CLEAR_END, RETURN, START_AT, STOP_AT, RELEASE_AT, READ_AT = 0.3e-9, 0.4e-9, 0.7e-9, 1.2e-9, 2.2e-9, 2.5e-9
+CYCLE = 3.0e-9
+CLEAR_END, RETURN, START_AT, STOP_AT, RELEASE_AT, READ_AT = 0.3e-9, 0.35e-9, 0.5e-9, 0.8e-9, 2.6e-9, 2.9e-9
 RETURN_EDGE = 0.1e-9
 
 KINDS = ("high", "low")
 EARLY, LATE = -200e-12, 300e-12
-WINDOW = 32e-12
+WINDOW = 40e-12
 BISECTIONS = 4
-COARSE = numpy.arange(-160e-12, 161e-12, 20e-12)
+COARSE = numpy.arange(-160e-12, 161e-12, 40e-12)
 
 
 def configurations():
@@ -161,59 +161,63 @@ def clock_delay(session, code, vdd):
 
 def effective_crossings(session, code, vdd, shapes):
     """Each sampler's crossing offset after the clock's midpoint at which its decision turns, for
-    both kinds, found from either side (after a decision each way) and averaged."""
+    both kinds."""
     delay = clock_delay(session, code, vdd)
 
-    # coarse sweep for the common aperture
+    # coarse sweep of each kind for its common aperture
     ramps = Ramps(vdd, delay, shapes)
-    items = [(pair, "high") for pair, _ in CONFIGURATIONS[0]]
-    reads = [ramps.cycle(items, {pair: EARLY for pair, _ in items})]
-    reads += [ramps.cycle(items, {pair: offset for pair, _ in items}) for offset in COARSE]
+    reads = {}
+    for kind in KINDS:
+        items = [(pair, kind) for pair, _ in CONFIGURATIONS[0]]
+        ramps.cycle(items, {pair: EARLY for pair, _ in items})
+        reads[kind] = [ramps.cycle(items, {pair: offset for pair, _ in items}) for offset in COARSE]
     time, values = run_ramps(session, code, ramps, "coarse")
-    bits = decisions(time, values, vdd, reads)
-    actual = [offset - error for offset, error in zip(COARSE, clock_errors(time, values, vdd, ramps)[1:])]
-    flips = []
-    for (first, _), _ in items:
-        later = [offset for offset, row in zip(actual, bits[1:]) if not crossed(row[first], "high")]
-        if not later:
-            raise SimulationError(f"dnl: sampler {first} took every coarse crossing, up to {COARSE[-1] * 1e12:.0f} ps late")
-        flips.append(later[0])
-    centre = float(numpy.median(flips)) - 10e-12
+    errors = clock_errors(time, values, vdd, ramps)
+    centre = {}
+    for index, kind in enumerate(KINDS):
+        bits = decisions(time, values, vdd, reads[kind])
+        first_cycle = index * (len(COARSE) + 1) + 1
+        actual = [offset - errors[first_cycle + step] for step, offset in enumerate(COARSE)]
+        flips = []
+        for (first, _), _ in CONFIGURATIONS[0]:
+            later = [offset for offset, row in zip(actual, bits) if not crossed(row[first], kind)]
+            if not later:
+                raise SimulationError(f"dnl: sampler {first} took every coarse {kind} crossing, up to {COARSE[-1] * 1e12:.0f} ps late")
+            flips.append(later[0])
+        centre[kind] = float(numpy.median(flips)) - (COARSE[1] - COARSE[0]) / 2
 
-    # bisection for every sampler, kind and history at once: each test follows a clock that
-    # left the sampler's decision one way or the other
-    bounds = {(pair, kind, history): [centre - WINDOW, centre + WINDOW]
-              for items in CONFIGURATIONS for pair, kind in items for history in (True, False)}
+    # bisection for every sampler and kind at once; each test follows a clock that left the
+    # sampler's decision the other way from the last test's, so the search closes from both sides
+    bounds = {(pair, kind): [centre[kind] - WINDOW, centre[kind] + WINDOW] for items in CONFIGURATIONS for pair, kind in items}
     for step in range(BISECTIONS):
+        history = step % 2 == 0
         ramps = Ramps(vdd, delay, shapes)
         tests = []
         for items in CONFIGURATIONS:
-            for history in (True, False):
-                ramps.cycle(items, {pair: EARLY if history else LATE for pair, _ in items})
-                middle = {pair: sum(bounds[(pair, kind, history)]) / 2 for pair, kind in items}
-                tests.append((items, history, middle, len(ramps.clocks), ramps.cycle(items, middle)))
+            ramps.cycle(items, {pair: EARLY if history else LATE for pair, _ in items})
+            middle = {pair: sum(bounds[(pair, kind)]) / 2 for pair, kind in items}
+            tests.append((items, middle, len(ramps.clocks), ramps.cycle(items, middle)))
         time, values = run_ramps(session, code, ramps, f"bisection{step}")
         bits = decisions(time, values, vdd, [test[-1] for test in tests])
         errors = clock_errors(time, values, vdd, ramps)
 
         # the crossing's offset from the clock that really came, which can move by a few ps
-        for (items, history, middle, cycle, _), row in zip(tests, bits):
+        for (items, middle, cycle, _), row in zip(tests, bits):
             for pair, kind in items:
                 side = 0 if crossed(row[pair[0]], kind) else 1
-                bound = bounds[(pair, kind, history)]
+                bound = bounds[(pair, kind)]
                 bound[side] = min(max(middle[pair] - errors[cycle], bound[0]), bound[1])
 
-    effective, hysteresis = {}, 0.0
-    for items in CONFIGURATIONS:
-        for pair, kind in items:
-            flips = [sum(bounds[(pair, kind, history)]) / 2 for history in (True, False)]
-            for flip in flips:
-                if abs(flip - centre) > WINDOW - WINDOW / 2 ** (BISECTIONS + 1):
-                    raise SimulationError(f"dnl: sampler {pair[0]} ({kind} crossing) turns outside the window of "
-                                          f"{WINDOW * 1e12:.0f} ps around {centre * 1e12:.0f} ps")
-            effective[(pair[0], kind)] = sum(flips) / 2
-            hysteresis = max(hysteresis, abs(flips[0] - flips[1]))
-    return effective, hysteresis
+    effective = {}
+    with open(session.folder / "effective.txt", "w") as log:
+        for (pair, kind), (low, high) in bounds.items():
+            log.write(f"{pair[0]} {kind} {low * 1e12:.2f} {high * 1e12:.2f} ps\n")
+    for (pair, kind), (low, high) in bounds.items():
+        if min(low - (centre[kind] - WINDOW), centre[kind] + WINDOW - high) < 1e-15:
+            raise SimulationError(f"dnl: sampler {pair[0]} ({kind} crossing) turns outside the window of "
+                                  f"{WINDOW * 1e12:.0f} ps around {centre[kind] * 1e12:.0f} ps")
+        effective[(pair[0], kind)] = (low + high) / 2
+    return effective
 
 
 def figures():
@@ -231,7 +235,7 @@ def figures():
             raise SimulationError(f"dnl: the last period holds {len(shapes)} of the {2 * STAGES} sampler and kind pairs")
         for k in range(STAGES):
             session.command(f"alter rforce{k} {FORCE_OHMS}")
-        effective, hysteresis = effective_crossings(session, code, vdd, shapes)
+        effective = effective_crossings(session, code, vdd, shapes)
 
     # a crossing counts as sampled once the clock's midpoint plus the sampler's offset has passed it
     shifted = [when - effective[(k, kind)] for when, k, kind, *_ in window]
@@ -239,5 +243,4 @@ def figures():
     aperture = [effective[(k, "high")] - effective[(k, "low")] for k in range(STAGES)]
     return {"code": code, "saturated": int(saturated), "dnl_lsb": measure.dnl(shifted[:-1], period),
             "ring_dnl_lsb": measure.dnl([row[0] for row in window[:-1]], window[-1][0] - window[0][0]),
-            "lsb_ps": 1e12 * period / decode.PHASES, "kind_difference_ps": 1e12 * max(numpy.abs(aperture)),
-            "hysteresis_ps": 1e12 * hysteresis}
+            "lsb_ps": 1e12 * period / decode.PHASES, "kind_difference_ps": 1e12 * max(numpy.abs(aperture))}

@@ -52,7 +52,7 @@ def read_conversion(time, values, vdd, start, stop, until):
     crossings = measure.ring_crossings(time[running], [column[f"v({node})"][running] for node in NODES], 0.2 * vdd)
     reference = measure.elapsed(crossings, start, clock[0])
 
-    after = time >= clock[0]
+    after = (time >= clock[0]) & (time <= until)
     counter_edges = numpy.concatenate([measure.level_crossings(time[after], column[f"v({tap})"][after], vdd / 2)
                                        for tap in ("cka", "ckb")])
     phase_edges = numpy.concatenate([measure.level_crossings(time[after], column[f"v(ph{k})"][after], vdd / 2, rising=rising)
