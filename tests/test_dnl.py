@@ -1,0 +1,84 @@
+from collections import Counter
+
+import numpy
+import pytest
+
+from bulwark.benches.dnl import CONFIGURATIONS, CYCLE, STOP_AT, Ramps, crossed, ring_crossings
+from bulwark.spice import SimulationError
+from test_measure import LSB, VDD
+
+TIME = numpy.arange(0, 12e-9, 1e-12)
+SLEW = 300e-12
+
+
+def ring_nodes(time, start):
+    """An ideal ring from the reset pattern whose edges (10 to 90 % in SLEW) overlap the next
+    stage's, so adjacent nodes cross at 1.2 V on one kind and 0.6 V on the other."""
+    levels = [0, 0] + [(k + 1) % 2 for k in range(2, 15)]
+    nodes = [numpy.full_like(time, VDD * level, dtype=float) for level in levels]
+    for j in range(1, int((time[-1] - start) / LSB) + 2):
+        k = j % 15
+        at = start + j * LSB
+        ramp = numpy.clip((time - at) / (SLEW / 0.8) + 0.5, 0, 1)
+        moving = VDD * (ramp if levels[k] == 0 else 1 - ramp)
+        levels[k] ^= 1
+        nodes[k] = numpy.where(time < at - SLEW, nodes[k], moving)
+    return nodes
+
+
+def test_every_sampler_and_kind_is_tested_once_on_disjoint_pairs():
+    seen = Counter()
+    for items in CONFIGURATIONS:
+        nodes = [node for pair, _ in items for node in pair]
+        assert len(nodes) == len(set(nodes))
+        seen.update(items)
+    assert len(seen) == 30 and set(seen.values()) == {1}
+    assert all(pair[1] == (pair[0] + 1) % 15 for pair, _ in seen)
+
+
+def test_ring_crossings_of_an_ideal_ring():
+    nodes = ring_nodes(TIME, 1e-9)
+    window = ring_crossings(TIME, nodes, VDD)
+    times = numpy.array([row[0] for row in window])
+    assert numpy.diff(times) == pytest.approx(numpy.full(30, LSB), abs=1e-12)
+    slope = 0.8 * VDD / SLEW
+    for when, k, kind, level, rising, falling in window:
+        assert rising == pytest.approx(slope, rel=0.01) and falling == pytest.approx(slope, rel=0.01)
+        assert level == pytest.approx(VDD / 2 + (slope * LSB / 2 if kind == "high" else -slope * LSB / 2), abs=0.01)
+    # a sampler's two crossings in one period are of opposite kinds
+    kinds = {}
+    for _, k, kind, *_ in window[:-1]:
+        kinds.setdefault(k, set()).add(kind)
+    assert all(found == {"high", "low"} for found in kinds.values())
+
+
+def test_ring_crossings_refuse_a_short_run():
+    nodes = ring_nodes(TIME[:3000], 1e-9)
+    with pytest.raises(SimulationError, match="31 needed"):
+        ring_crossings(TIME[:3000], nodes, VDD)
+
+
+@pytest.mark.parametrize("kind, up, down", [("high", 4, 5), ("low", 5, 4)])
+def test_ramps_cross_at_the_asked_time_and_level(kind, up, down):
+    delay, level, rising, falling = 0.9e-9, 1.25, 18e9, 9e9
+    ramps = Ramps(VDD, delay, {(4, kind): (level, rising, falling)})
+    offset = 30e-12
+    ramps.cycle([((4, 5), kind)], {(4, 5): offset})
+    sources = {k: numpy.array(text.split(), dtype=float).reshape(-1, 2) for k, text in ramps.sources().items()}
+    time = numpy.arange(0, CYCLE, 0.1e-12)
+    first = numpy.interp(time, *sources[4].T)
+    second = numpy.interp(time, *sources[5].T)
+    moving = time > 1e-9
+    sign = numpy.sign(first - second)[moving]
+    index = numpy.nonzero(numpy.diff(sign))[0][0]
+    when = time[moving][index]
+    assert when == pytest.approx(STOP_AT + delay + offset, abs=0.2e-12)
+    assert numpy.interp(when, time, first) == pytest.approx(level, abs=0.01)
+    rises = sources[up][-1, 1] > sources[up][0, 1] or sources[up][-1, 1] == VDD
+    assert rises and sources[down][-1, 1] == 0.0
+    assert ramps.clocks == [pytest.approx(STOP_AT + delay)]
+
+
+def test_a_crossed_pair_reads_by_kind():
+    assert crossed(1, "high") and not crossed(0, "high")
+    assert crossed(0, "low") and not crossed(1, "low")
