@@ -1,11 +1,13 @@
 sampler bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sampler.spice
-.temp 27
 .option method=gear
 
-.param supply=1.8
+.subckt bench_inv VDD VSS A Y wn=1 wp=2
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends
+
+.param supply={vdd}
 .param ramp=150p
 .param tinp=1.5n tinn=1.558n
 .param inp0=0 inp1=1.8 inn0=1.8 inn1=0
@@ -27,9 +29,9 @@ rrefinn sinn refinn 1k
 
 * clock, one early decision to set the latch, then the edge under test
 vclock sclock 0 pwl(0 0 0.1n 0 0.2n {supply} 0.6n {supply} 0.7n 0 {tclock} 0 {tclock+100p} {supply})
-xclock1 sclock 0 0 vddclock vddclock ckbar sky130_fd_sc_hd__inv_2
-xclock2 ckbar 0 0 vddclock vddclock ck sky130_fd_sc_hd__inv_4
-cw_ck ck 0 10f $ wire estimate, shared clock line
+xclock1 vddclock 0 sclock ckbar bench_inv wn=1.3 wp=2
+xclock2 vddclock 0 ckbar ck bench_inv wn=1.3 wp=4
+cw_ck ck 0 40f $ wire and 14 more local clock buffers, the shared SCK line
 
 * sampler under test
 xdut vdd 0 ck inp inn q qb sampler
@@ -41,8 +43,8 @@ xref vddref 0 0 refinp refinn refq refqb sampler
 crefq refq 0 3f
 crefqb refqb 0 3f
 
-* power-down copy, clocked once then held in reset with inputs at the rails
-vleakclock leakck 0 pwl(0 0 0.1n 0 0.2n {supply} 0.6n {supply} 0.7n 0)
+* power-down copy, clock high as SCK is in power-down, inputs at the rails
+vleakclock leakck 0 pwl(0 0 0.1n 0 0.2n {supply})
 vleakp leakinp 0 {supply}
 xleak vddleak 0 leakck leakinp 0 leakq leakqb sampler
 cleakq leakq 0 3f
@@ -379,7 +381,7 @@ echo "input_capacitance_1v25_ff = $&value"
 let value = $run_cap*1e15
 echo "clock_capacitance_ff = $&value"
 
-* leakage in reset and current in hold, after settling
+* power-down leakage and current in hold, after settling
 reset
 tran 10p 40n
 let ileak = 1
@@ -387,7 +389,7 @@ let ihold = 1
 meas tran ileak avg i(vddleak) from=30n to=40n
 meas tran ihold avg i(vdd) from=30n to=40n
 let value = abs(ileak)*1e6
-echo "leakage_reset_ua = $&value"
+echo "leakage_pd_ua = $&value"
 let value = abs(ihold)*1e6
 echo "current_hold_ua = $&value"
 echo "errors = $&errors"

@@ -8,12 +8,22 @@ cw_mid mid VSS 0.1f $ wire estimate
 
 .subckt sampler VDD VSS CK INP INN Q QB
 
+* local clock buffer
+* The shared SCK line only sees the first inverter, and the second one gives the tail and the
+* precharge devices a sharp edge of their own at every corner.
+xck1 clockb CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls clockb down within 40 ps at ss
+xck2 clockb CK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge edge only; hvt, off in power-down
+xck3 clock clockb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: 25 fF of tail and precharge gates in under 150 ps at ss
+xck4 clock clockb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge edge only; 0.2 um, off in power-down
+cw_clock clock VSS 1f $ wire estimate
+cw_clockb clockb VSS 0.5f $ wire estimate
+
 * nmos input pair and tail
 xm1 dp INP tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: offset near 0.03 LSB rms at 3 fF ring load
 xm2 dn INN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: offset near 0.03 LSB rms at 3 fF ring load
-xm3 tail CK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um: carries both bleeds and the nmos pair
-xm4 dp CK tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bleed; 3 um: both crossing kinds sample within 11 ps
-xm5 dn CK tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bleed; 3 um: both crossing kinds sample within 11 ps
+xm3 tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um: carries both bleeds and the nmos pair
+xm4 dp clock tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bleed; 3 um: both crossing kinds sample within 11 ps
+xm5 dn clock tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bleed; 3 um: both crossing kinds sample within 11 ps
 
 * pmos input pair
 xm6 dp INP ptail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: gm near the nmos pair
@@ -42,12 +52,12 @@ xm18 lp ln VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1
 xm19 ln lp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, restores a loser left below the inverter threshold; 0.2 um: hold leakage
 
 * precharge
-xm20 lp CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ full reset within 0.5 ns at ss; 0.2 um: hold leakage
-xm21 ln CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ full reset within 0.5 ns at ss; 0.2 um: hold leakage
-xm22 dp CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ full reset within 0.5 ns at ss; 0.2 um: hold leakage
-xm23 dn CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ full reset within 0.5 ns at ss; 0.2 um: hold leakage
-xm24 lp CK ln VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equalizer, clears the last decision; 0.2 um: hold leakage
-xm25 dp CK dn VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equalizer, clears the last decision; 0.2 um: hold leakage
+xm20 lp clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ full reset within 0.5 ns at ss; 0.2 um: hold leakage
+xm21 ln clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ full reset within 0.5 ns at ss; 0.2 um: hold leakage
+xm22 dp clock VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ full reset within 0.5 ns at ss; 0.2 um: hold leakage
+xm23 dn clock VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ full reset within 0.5 ns at ss; 0.2 um: hold leakage
+xm24 lp clock ln VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equalizer, clears the last decision; 0.2 um: hold leakage
+xm25 dp clock dn VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equalizer, clears the last decision; 0.2 um: hold leakage
 
 * Equal inverters isolate lp and ln from the set-reset latch. A latch gate on lp directly
 * would load it by the held state and give hysteresis toward the last decision.
