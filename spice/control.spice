@@ -1,4 +1,4 @@
-* start and stop latches, sampler clock and done
+* start and stop latches, sampler clock, count enable and done
 
 .subckt control_inv VDD VSS A Y
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for equal edges
@@ -19,7 +19,7 @@ xna Y A m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 
 xnb m B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x
 .ends
 
-* line driver for RUN, RST and SCK
+* line driver for RUN and RST
 .subckt control_drive VDD VSS A Y
 xp1 m A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout 4 into the last stage
 xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ fanout 4 into the last stage
@@ -27,13 +27,65 @@ xp2 Y m VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 xn2 Y m VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 loads and 20 fF of wire in about 80 ps
 .ends
 
-* one step of the done delay: two inverters loaded as a counter stage loads its clock
-.subckt control_step VDD VSS A Y
-xi1 VDD VSS A m control_inv
-xi2 VDD VSS m Y control_inv
-cw_m m VSS 4f $ wire estimate with a tspc clock load
-cw_y Y VSS 4f $ wire estimate with a tspc clock load
-xs1 VSS m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate capacitor, slows the step to track a ripple stage
+* driver for the SCK line
+* SCK is high in power-down, so its pull-ups are on there and need no high threshold.
+.subckt control_clock VDD VSS A Y
+xp1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in power-down; fanout 3
+xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ falling edge only
+xp2 mb m VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling edge only; hvt, off in power-down
+xn2 mb m VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 4 into the last stage
+xp3 Y mb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 15 local buffers, CEN and 20 fF of wire in about 100 ps at tt
+xn3 Y mb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling edge only; off in power-down
+.ends
+
+* Copy of the counter's keeper and tspc core for the done replica. Keep it equal to
+* counter_core in spice/counter.spice, device for device.
+.subckt control_weak VDD VSS A Y
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l: loses to the core at ss, -40 C
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l: loses to the stacked pull-up at ss, -40 C
+.ends
+
+.subckt control_core VDD VSS CK D X Y O Q
+xp1 a D VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ standard vt: an hvt pair lost to the x keeper at ss, -40 C; l 0.2 cuts leakage 100x at ff, 125 C
+xp2 X CK a VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stacked pair beats the x keeper at ss, -40 C
+xn1 X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a 3.75 ns period at ss
+xn2 Y X b VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ stacked pair overpowers the y keeper
+xn3 b CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ stacked pair overpowers the y keeper
+xp4 O Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overpowers the o keeper
+xn4 O Y c VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ stacked pair overpowers the o keeper
+xn5 c CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ stacked pair overpowers the o keeper
+
+* keepers for the 1 us hold with a frozen clock
+xkx VDD VSS X xb control_inv
+xwx VDD VSS xb X control_weak
+xky VDD VSS Y yb control_inv
+xwy VDD VSS yb Y control_weak
+xwo VDD VSS Q O control_weak
+xqo VDD VSS O Q control_inv
+cw_o O VSS 0.5f $ wire estimate
+.ends
+
+* replica toggle stage, loaded as a counter stage
+* CLR presets O high instead of low, so that the first clock ripples a carry through every
+* stage, as the count 1023 does. Its clock is low through the clear.
+.subckt control_ripple VDD VSS CK CLR CLRB D O Q
+xcore VDD VSS CK D X Y O Q control_core
+xseto O CLRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats the weak keeper only
+xclry Y CLRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in the counter
+xclrx X CLR m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
+xclrk m CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
+xbuf VDD VSS Q B control_inv
+cw_b B VSS 5f $ output load, as a counter bit
+.ends
+
+* replica of the wrap flag stage: loads a one, as OVF does after 1023
+.subckt control_flag VDD VSS CK CLR CLRB O Q
+xcore VDD VSS CK VSS X Y O Q control_core
+xclro O CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
+xclry Y CLRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in the counter
+xclrx X CLR m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
+xclrk m CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
 .ends
 
 .subckt control VDD VSS PD CLR STA STO RUN RST CEN SCK DONE
@@ -53,41 +105,47 @@ xt1 VDD VSS stopsetn stopset control_inv
 xt2 VDD VSS clear stopb stop control_nor
 xt3 VDD VSS stopset stop stopb control_nor
 
-* run, reset and the sampler clock
-* Two drivers in parallel on SCK: its 15 sampler loads take 250 fF, and a slow edge lets the
-* samplers decide before the clock's midpoint. SCK is also high through CLR and PD, so that
-* every sampler has decided once before the conversion's own clock; a first decision after
-* power-up can leave a latch unflipped.
-xu1 VDD VSS startn stop running control_nor
-xu5 VDD VSS running runb control_inv
-xu6 VDD VSS runb rund control_inv
-cw_runb runb VSS 4f $ slows the freeze to follow the sampler clock
-cw_rund rund VSS 4f $ slows the freeze to follow the sampler clock
-xu2 VDD VSS rund RUN control_drive
-xu9 VDD VSS rund CEN control_drive
-xu3 VDD VSS startn RST control_drive
-xu7 VDD VSS stop clear sckn control_nor
-xu8 VDD VSS sckn sckin control_inv
-xu4 VDD VSS sckin SCK control_drive
-xu4b VDD VSS sckin SCK control_drive
+* sampler clock
+* SCK is also high through CLR and PD, so that every sampler has decided once before the
+* conversion's own clock; a first decision after power-up can leave a latch unflipped.
+xk1 VDD VSS stop clear sckn control_nor
+xk2 VDD VSS sckn SCK control_clock
 
-* done after a replica of the ten-stage ripple
-xd1 VDD VSS stop d1 control_step
-xd2 VDD VSS d1 d2 control_step
-xd3 VDD VSS d2 d3 control_step
-xd4 VDD VSS d3 d4 control_step
-xd5 VDD VSS d4 d5 control_step
-xd6 VDD VSS d5 d6 control_step
-xd7 VDD VSS d6 d7 control_step
-xd8 VDD VSS d7 d8 control_step
-xd9 VDD VSS d8 d9 control_step
-xd10 VDD VSS d9 d10 control_step
-xd11 VDD VSS d10 d11 control_step
-xd12 VDD VSS d11 d12 control_step
-xd13 VDD VSS d12 d13 control_step
-xd14 VDD VSS d13 d14 control_step
-xd15 VDD VSS d14 d15 control_step
-xd16 VDD VSS d15 d16 control_step
-xdn VDD VSS stop d16 donen control_nand
+* count enable and run, both taken from the SCK line
+* CEN is the inverse of SCK, so the counter clocks are cut right after the sampler clock rises.
+* RUN falls a few gates later, once the samplers have taken the ring's state.
+xe1 CEN SCK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rises in clear only; hvt for leakage
+xe2 CEN SCK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the ring's enable inverter and 10 fF of wire within 50 ps
+xu1 VDD VSS startn SCK running control_nor
+xu2 VDD VSS running RUN control_drive
+xu3 VDD VSS startn RST control_drive
+
+* done replica
+* The replica clock rises where the ring's tap gates stop passing an edge (two inverters and
+* the tap gate after CEN), through a tap-sized inverter, and then ripples a 1023 to 1024 carry
+* through twelve real toggle stages (two of margin) and the wrap flag stage. It is gated by
+* the stop latch, not by the clear, since CEN rises only after the clear has fallen.
+xd1 VDD VSS CEN cenb control_inv
+xd2 VDD VSS cenb tapen control_inv
+xd3 VDD VSS tapen stopb tapcut control_nor
+xd4 VDD VSS tapcut tapcutb control_inv
+xd5 tick tapcutb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the ring's tap inverter
+xd6 tick tapcutb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the ring's tap inverter
+cw_tick tick VSS 5f $ wire estimate, as tap to counter
+xd10 VDD VSS tick clear clearn o0 o0 q0 control_ripple
+xd11 VDD VSS q0 clear clearn o1 o1 q1 control_ripple
+xd12 VDD VSS q1 clear clearn o2 o2 q2 control_ripple
+xd13 VDD VSS q2 clear clearn o3 o3 q3 control_ripple
+xd14 VDD VSS q3 clear clearn o4 o4 q4 control_ripple
+xd15 VDD VSS q4 clear clearn o5 o5 q5 control_ripple
+xd16 VDD VSS q5 clear clearn o6 o6 q6 control_ripple
+xd17 VDD VSS q6 clear clearn o7 o7 q7 control_ripple
+xd18 VDD VSS q7 clear clearn o8 o8 q8 control_ripple
+xd19 VDD VSS q8 clear clearn o9 o9 q9 control_ripple
+xd20 VDD VSS q9 clear clearn o10 o10 q10 control_ripple
+xd21 VDD VSS q10 clear clearn o11 o11 q11 control_ripple
+xd22 VDD VSS q11 clear clearn flag flagq control_flag
+xd23 VDD VSS flagq flagb control_inv
+xdn VDD VSS stop flagb donen control_nand
 xdo VDD VSS donen DONE control_inv
 .ends
