@@ -18,8 +18,11 @@ cw_run run VSS 20f $ wire estimate, along the ring
 cw_rst rst VSS 20f $ wire estimate, along the ring
 cw_sck sck VSS 20f $ wire estimate, along the samplers
 
+* filtered bias lines
+xbias VDD VSS PD SETTLE ib pb ng pg bias
+
 * ring
-xring VDD VSS PD ib run rst cen ib pb ib pb n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 cka ckb ring
+xring VDD VSS PD ib run rst cen ib pb ng pg n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 cka ckb ring
 cw_cka cka VSS 5f $ wire estimate, tap to counter
 cw_ckb ckb VSS 5f $ wire estimate, tap to counter
 

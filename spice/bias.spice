@@ -1,0 +1,253 @@
+* line capacitor, 3.4 pF
+.subckt bias_ncap LINE VSS
+xcap VSS LINE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate 0.4 to 0.6 V above the lvt threshold: strong inversion
+.ends
+
+.subckt bias_pcap LINE VDD
+xcap VDD LINE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate 0.3 to 0.5 V beyond the lvt threshold: strong inversion
+.ends
+
+* folded cascode buffer for the nbias line, nmos inputs
+.subckt bias_nbuffer VDD VSS ENABLE IN OUT NFOLD PFOLD NCASC PCASC
+xtail_0 tail NFOLD tailsw VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 500 uA at tt: slews 40 pF through 1 V in about 40 ns
+xtail_1 tail NFOLD tailsw VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
+xtailsw tailsw ENABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ switch, about 50 mV
+xinp fold1 IN tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm near 5 mS; the nbias node carries its gate
+xinn fold2 OUT tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the other input
+xsource1_0 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 600 uA, above the tail current
+xsource1_1 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 5
+xsource1_2 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 5
+xsource1_3 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 5
+xsource1_4 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 5
+xsource2_0 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 600 uA, above the tail current
+xsource2_1 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 5
+xsource2_2 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 5
+xsource2_3 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 5
+xsource2_4 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 5
+xcascode1_0 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ twice the source's length for output resistance
+xcascode1_1 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 10
+xcascode1_2 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 10
+xcascode1_3 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 10
+xcascode1_4 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 10
+xcascode1_5 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 6 of 10
+xcascode1_6 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 7 of 10
+xcascode1_7 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 8 of 10
+xcascode1_8 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 9 of 10
+xcascode1_9 mirror PCASC fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 10 of 10
+xcascode2_0 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ twice the source's length for output resistance
+xcascode2_1 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 10
+xcascode2_2 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 10
+xcascode2_3 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 10
+xcascode2_4 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 10
+xcascode2_5 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 6 of 10
+xcascode2_6 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 7 of 10
+xcascode2_7 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 8 of 10
+xcascode2_8 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 9 of 10
+xcascode2_9 OUT PCASC fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 10 of 10
+xmcascode1_0 mirror NCASC low1 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ at the bias density, twice the mirror's length
+xmcascode1_1 mirror NCASC low1 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ part 2 of 3
+xmcascode1_2 mirror NCASC low1 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ part 3 of 3
+xmcascode2_0 OUT NCASC low2 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ at the bias density, twice the mirror's length
+xmcascode2_1 OUT NCASC low2 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ part 2 of 3
+xmcascode2_2 OUT NCASC low2 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ part 3 of 3
+xmirror1_0 low1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ at the bias density
+xmirror1_1 low1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ part 2 of 2
+xmirror2_0 low2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ at the bias density
+xmirror2_1 low2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ part 2 of 2
+.ends
+
+* folded cascode buffer for the pbias line, pmos inputs
+.subckt bias_pbuffer VDD VSS ENABLEB IN OUT NFOLD PFOLD NCASC PMCASC
+xtail_0 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ 500 uA at tt: slews 40 pF through 1 V in about 40 ns
+xtail_1 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 2 of 4
+xtail_2 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 3 of 4
+xtail_3 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 4 of 4
+xtailsw tailsw ENABLEB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ switch, about 50 mV
+xinp_0 fold1 IN tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ gm near 4 mS; the pbias node carries its gate
+xinp_1 fold1 IN tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
+xinn_0 fold2 OUT tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ as the other input
+xinn_1 fold2 OUT tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
+xsource1_0 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 600 uA, above the tail current
+xsource1_1 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 2
+xsource2_0 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 600 uA, above the tail current
+xsource2_1 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 2
+xcascode1_0 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ four times the source's length for output resistance
+xcascode1_1 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 8
+xcascode1_2 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 8
+xcascode1_3 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 8
+xcascode1_4 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 8
+xcascode1_5 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 6 of 8
+xcascode1_6 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 7 of 8
+xcascode1_7 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 8 of 8
+xcascode2_0 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ four times the source's length for output resistance
+xcascode2_1 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 8
+xcascode2_2 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 8
+xcascode2_3 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 8
+xcascode2_4 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 8
+xcascode2_5 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 6 of 8
+xcascode2_6 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 7 of 8
+xcascode2_7 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 8 of 8
+xmcascode1_0 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ at the bias density, four times the mirror's length
+xmcascode1_1 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 2 of 34
+xmcascode1_2 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 3 of 34
+xmcascode1_3 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 4 of 34
+xmcascode1_4 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 5 of 34
+xmcascode1_5 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 6 of 34
+xmcascode1_6 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 7 of 34
+xmcascode1_7 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 8 of 34
+xmcascode1_8 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 9 of 34
+xmcascode1_9 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 10 of 34
+xmcascode1_10 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 11 of 34
+xmcascode1_11 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 12 of 34
+xmcascode1_12 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 13 of 34
+xmcascode1_13 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 14 of 34
+xmcascode1_14 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 15 of 34
+xmcascode1_15 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 16 of 34
+xmcascode1_16 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 17 of 34
+xmcascode1_17 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 18 of 34
+xmcascode1_18 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 19 of 34
+xmcascode1_19 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 20 of 34
+xmcascode1_20 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 21 of 34
+xmcascode1_21 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 22 of 34
+xmcascode1_22 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 23 of 34
+xmcascode1_23 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 24 of 34
+xmcascode1_24 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 25 of 34
+xmcascode1_25 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 26 of 34
+xmcascode1_26 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 27 of 34
+xmcascode1_27 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 28 of 34
+xmcascode1_28 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 29 of 34
+xmcascode1_29 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 30 of 34
+xmcascode1_30 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 31 of 34
+xmcascode1_31 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 32 of 34
+xmcascode1_32 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 33 of 34
+xmcascode1_33 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 34 of 34
+xmcascode2_0 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ at the bias density, four times the mirror's length
+xmcascode2_1 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 2 of 34
+xmcascode2_2 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 3 of 34
+xmcascode2_3 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 4 of 34
+xmcascode2_4 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 5 of 34
+xmcascode2_5 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 6 of 34
+xmcascode2_6 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 7 of 34
+xmcascode2_7 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 8 of 34
+xmcascode2_8 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 9 of 34
+xmcascode2_9 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 10 of 34
+xmcascode2_10 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 11 of 34
+xmcascode2_11 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 12 of 34
+xmcascode2_12 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 13 of 34
+xmcascode2_13 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 14 of 34
+xmcascode2_14 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 15 of 34
+xmcascode2_15 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 16 of 34
+xmcascode2_16 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 17 of 34
+xmcascode2_17 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 18 of 34
+xmcascode2_18 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 19 of 34
+xmcascode2_19 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 20 of 34
+xmcascode2_20 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 21 of 34
+xmcascode2_21 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 22 of 34
+xmcascode2_22 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 23 of 34
+xmcascode2_23 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 24 of 34
+xmcascode2_24 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 25 of 34
+xmcascode2_25 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 26 of 34
+xmcascode2_26 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 27 of 34
+xmcascode2_27 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 28 of 34
+xmcascode2_28 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 29 of 34
+xmcascode2_29 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 30 of 34
+xmcascode2_30 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 31 of 34
+xmcascode2_31 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 32 of 34
+xmcascode2_32 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 33 of 34
+xmcascode2_33 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 34 of 34
+xmirror1_0 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ standard threshold: the lvt device's is too low for this mirror at ff
+xmirror1_1 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
+xmirror1_2 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
+xmirror1_3 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
+xmirror1_4 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
+xmirror1_5 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
+xmirror1_6 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
+xmirror1_7 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
+xmirror1_8 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
+xmirror2_0 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ standard threshold: the lvt device's is too low for this mirror at ff
+xmirror2_1 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
+xmirror2_2 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
+xmirror2_3 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
+xmirror2_4 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
+xmirror2_5 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
+xmirror2_6 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
+xmirror2_7 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
+xmirror2_8 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
+.ends
+
+.subckt bias VDD VSS PD SETTLE NB PB NG PG
+
+* enable, SETTLE and not PD
+xpdb pdb PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load, hvt for leakage
+xnpdb pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load
+xpenb enableb SETTLE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for leakage
+xpenb_pd enableb pdb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for leakage
+xnenb enableb SETTLE enmid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of 2, drives the pmos switches
+xnenb_pd enmid pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of 2, drives the pmos switches
+xpen enable enableb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the nmos switches
+xnen enable enableb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the nmos switches
+cw_enable enable VSS 20f $ wire estimate
+cw_enableb enableb VSS 20f $ wire estimate
+
+* buffer bias from the nbias diode, 50 uA a branch at tt
+xcopy pfold NB copysw VSS sky130_fd_pr__nfet_01v8 w=4 l=0.42 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 nbias units
+xcopysw copysw enable VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+xpfold pfold pfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pmos bias unit, low overdrive for headroom
+xpark_pfold pfold enable VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the pmos sources off
+xnfold_source nfold pfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one pmos bias unit
+xnfold nfold nfold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ nmos bias unit, low overdrive for headroom
+xpark_nfold nfold enableb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the nmos sources off
+xpcasc_source pcasc nfold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one nmos bias unit
+xpcasc pcasc pcasc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
+xpmcasc_source pmcasc nfold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one nmos bias unit
+xpmcasc pmcasc pmcasc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 of the unit's W/L: the mirror keeps its headroom at ff
+xncasc_source ncasc pfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one pmos bias unit
+xncasc ncasc ncasc VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
+cw_pfold pfold VSS 20f $ wire estimate
+cw_nfold nfold VSS 20f $ wire estimate
+
+* buffers
+xnbuffer VDD VSS enable NB nout nfold pfold ncasc pcasc bias_nbuffer
+xpbuffer VDD VSS enableb PB pout nfold pfold ncasc pmcasc bias_pbuffer
+
+* T-switches
+* When off, the middle node follows the diode node, so the line-side device has no voltage across it.
+xnseries1n nout enable nmid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ transmission gate: the nmos half carries a line near VSS
+xnseries1p nout enableb nmid VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ transmission gate: the pmos half carries a line near VDD
+xnseries2n nmid enable NG VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ transmission gate: the nmos half carries a line near VSS
+xnseries2p nmid enableb NG VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ transmission gate: the pmos half carries a line near VDD
+xpseries1n pout enable pmid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ transmission gate: the nmos half carries a line near VSS
+xpseries1p pout enableb pmid VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ transmission gate: the pmos half carries a line near VDD
+xpseries2n pmid enable PG VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ transmission gate: the nmos half carries a line near VSS
+xpseries2p pmid enableb PG VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ transmission gate: the pmos half carries a line near VDD
+xnshunt nmid enable NB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the middle node at the diode's voltage
+xpshunt pmid enableb PB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the middle node at the diode's voltage
+
+* filters, 660 kOhm into 41 pF, corner near 6 kHz
+xnres NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=660 $ 325 Ohm a square nominal
+xpres PB PG VSS sky130_fd_pr__res_high_po w=0.35 l=660 $ 325 Ohm a square nominal
+xncap0 NG VSS bias_ncap
+xncap1 NG VSS bias_ncap
+xncap2 NG VSS bias_ncap
+xncap3 NG VSS bias_ncap
+xncap4 NG VSS bias_ncap
+xncap5 NG VSS bias_ncap
+xncap6 NG VSS bias_ncap
+xncap7 NG VSS bias_ncap
+xncap8 NG VSS bias_ncap
+xncap9 NG VSS bias_ncap
+xncap10 NG VSS bias_ncap
+xncap11 NG VSS bias_ncap
+xpcap0 PG VDD bias_pcap
+xpcap1 PG VDD bias_pcap
+xpcap2 PG VDD bias_pcap
+xpcap3 PG VDD bias_pcap
+xpcap4 PG VDD bias_pcap
+xpcap5 PG VDD bias_pcap
+xpcap6 PG VDD bias_pcap
+xpcap7 PG VDD bias_pcap
+xpcap8 PG VDD bias_pcap
+xpcap9 PG VDD bias_pcap
+xpcap10 PG VDD bias_pcap
+xpcap11 PG VDD bias_pcap
+.ends
