@@ -1,11 +1,7 @@
 dac bench: trim current, headroom and power-down release
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/dac.spice
-.param vsupply=1.8
-.temp 27
 
-vdd vdd 0 {vsupply}
-vdac dac_vdd 0 {vsupply}
+vdd vdd 0 {vdd}
+vdac dac_vdd 0 {vdd}
 
 * reference mirror, off until release
 iref_source mirror 0 dc 10u pwl(0 0 5n 0 5.1n 10u)
@@ -13,7 +9,7 @@ xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0
 xmirror_out iref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * digital inputs
-vpd pd_drive 0 dc 0 pwl(0 {vsupply} 5n {vsupply} 5.1n 0)
+vpd pd_drive 0 dc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 rpd pd_drive pd 1k
 vt0 t0_drive 0 dc 0
 rt0 t0_drive t0 1k
@@ -28,12 +24,14 @@ rt4 t4_drive t4 1k
 
 xdac dac_vdd 0 iref pd t0 t1 t2 t3 t4 ib dac
 
-* ring bias diode as load
-vsense ib ring 0
-xring ring ring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_ring ring 0 20f
+* the ring's own diode as load, ring held in reset
+vsense ib ring_ib 0
+vrun run 0 0
+vrst rst 0 {vdd}
+xring vdd 0 pd ring_ib run rst run ring_ib pb ring_ib pb n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 cka ckb ring
 
 .control
+set num_threads=1
 op
 set first = $curplot
 setplot const
@@ -62,7 +60,7 @@ end
 
 * headroom at code 31, where IB and the output node are highest
 set worst = none
-foreach cell xbase0.xcell0 xbase0.xcell1 xbase0.xcell2 xbase0.xcell3 xbase0.xcell4 xbase0.xcell5 xbase0.xcell6 xbase0.xcell7 xbase1.xcell0 xbase1.xcell1 xbase1.xcell2 xbase1.xcell3 xbase1.xcell4 xbase1.xcell5 xbase1.xcell6 xbase1.xcell7 xbase2.xcell0 xbase2.xcell1 xbase2.xcell2 xbase2.xcell3 xbase2.xcell4 xbase2.xcell5 xbase2.xcell6 xbase2.xcell7 xbit0 xbit1_0 xbit1_1 xbit2_0 xbit2_1 xbit2_2 xbit2_3 xbit3.xcell0 xbit3.xcell1 xbit3.xcell2 xbit3.xcell3 xbit3.xcell4 xbit3.xcell5 xbit3.xcell6 xbit3.xcell7 xbit4_0.xcell0 xbit4_0.xcell1 xbit4_0.xcell2 xbit4_0.xcell3 xbit4_0.xcell4 xbit4_0.xcell5 xbit4_0.xcell6 xbit4_0.xcell7 xbit4_1.xcell0 xbit4_1.xcell1 xbit4_1.xcell2 xbit4_1.xcell3 xbit4_1.xcell4 xbit4_1.xcell5 xbit4_1.xcell6 xbit4_1.xcell7
+foreach cell xbase3_0 xbase3_1 xbase3_2 xbase3_3 xbase3_4 xbase3_5 xbase0.xcell0 xbase0.xcell1 xbase0.xcell2 xbase0.xcell3 xbase0.xcell4 xbase0.xcell5 xbase0.xcell6 xbase0.xcell7 xbase1.xcell0 xbase1.xcell1 xbase1.xcell2 xbase1.xcell3 xbase1.xcell4 xbase1.xcell5 xbase1.xcell6 xbase1.xcell7 xbase2.xcell0 xbase2.xcell1 xbase2.xcell2 xbase2.xcell3 xbase2.xcell4 xbase2.xcell5 xbase2.xcell6 xbase2.xcell7 xbit0 xbit1_0 xbit1_1 xbit2_0 xbit2_1 xbit2_2 xbit2_3 xbit3.xcell0 xbit3.xcell1 xbit3.xcell2 xbit3.xcell3 xbit3.xcell4 xbit3.xcell5 xbit3.xcell6 xbit3.xcell7 xbit4_0.xcell0 xbit4_0.xcell1 xbit4_0.xcell2 xbit4_0.xcell3 xbit4_0.xcell4 xbit4_0.xcell5 xbit4_0.xcell6 xbit4_0.xcell7 xbit4_1.xcell0 xbit4_1.xcell1 xbit4_1.xcell2 xbit4_1.xcell3 xbit4_1.xcell4 xbit4_1.xcell5 xbit4_1.xcell6 xbit4_1.xcell7
   foreach device xunit xcascode
     let margin = @m.xdac.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdac.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
     if margin < headroom

@@ -8,18 +8,18 @@ xcap VDD LINE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.
 .ends
 
 * folded cascode buffer for the nbias line, nmos inputs
-.subckt bias_nbuffer VDD VSS ENABLE IN OUT NFOLD PFOLD NCASC PCASC
-xtail_0 tail NFOLD tailsw VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 500 uA at tt: slews 40 pF through 1 V in about 40 ns
+.subckt bias_nbuffer VDD VSS ENABLE IN FB OUT NFOLD PFOLD NCASC PCASC
+xtail_0 tail NFOLD tailsw VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 1200 uA at tt: slews 40 pF through 1 V in about 40 ns
 xtail_1 tail NFOLD tailsw VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
 xtailsw tailsw ENABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ switch, about 50 mV
 xinp fold1 IN tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm near 5 mS; the nbias node carries its gate
-xinn fold2 OUT tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the other input
-xsource1_0 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 600 uA, above the tail current
+xinn fold2 FB tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the other input
+xsource1_0 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1440 uA, above the tail current
 xsource1_1 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 5
 xsource1_2 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 5
 xsource1_3 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 5
 xsource1_4 fold1 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 5
-xsource2_0 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 600 uA, above the tail current
+xsource2_0 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1440 uA, above the tail current
 xsource2_1 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 5
 xsource2_2 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 5
 xsource2_3 fold2 PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 5
@@ -54,22 +54,26 @@ xmirror1_0 low1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16
 xmirror1_1 low1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ part 2 of 2
 xmirror2_0 low2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ at the bias density
 xmirror2_1 low2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ part 2 of 2
+* The T-switch's resistance flattens the loop gain above the line's pole, so the output
+* carries its own capacitor to roll the loop off below the buffer's parasitic poles.
+xcomp0 OUT VSS bias_ncap
+xcomp1 OUT VSS bias_ncap
 .ends
 
 * folded cascode buffer for the pbias line, pmos inputs
-.subckt bias_pbuffer VDD VSS ENABLEB IN OUT NFOLD PFOLD NCASC PMCASC
-xtail_0 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ 500 uA at tt: slews 40 pF through 1 V in about 40 ns
+.subckt bias_pbuffer VDD VSS ENABLEB IN FB OUT NFOLD PFOLD NCASC PMCASC
+xtail_0 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ 1200 uA at tt: slews 40 pF through 1 V in about 40 ns
 xtail_1 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 2 of 4
 xtail_2 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 3 of 4
 xtail_3 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 4 of 4
 xtailsw tailsw ENABLEB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ switch, about 50 mV
 xinp_0 fold1 IN tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ gm near 4 mS; the pbias node carries its gate
 xinp_1 fold1 IN tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
-xinn_0 fold2 OUT tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ as the other input
-xinn_1 fold2 OUT tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
-xsource1_0 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 600 uA, above the tail current
+xinn_0 fold2 FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ as the other input
+xinn_1 fold2 FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
+xsource1_0 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1440 uA, above the tail current
 xsource1_1 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 2
-xsource2_0 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 600 uA, above the tail current
+xsource2_0 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1440 uA, above the tail current
 xsource2_1 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 2
 xcascode1_0 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ four times the source's length for output resistance
 xcascode1_1 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 8
@@ -173,6 +177,80 @@ xmirror2_5 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07
 xmirror2_6 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
 xmirror2_7 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
 xmirror2_8 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
+xcomp0 OUT VDD bias_pcap
+xcomp1 OUT VDD bias_pcap
+.ends
+
+* buffer bias from the nbias diode, 120 uA a branch at tt
+.subckt bias_reference VDD VSS ENABLE ENABLEB NB NFOLD PFOLD NCASC PCASC PMCASC
+xcopy PFOLD NB copysw VSS sky130_fd_pr__nfet_01v8 w=4 l=0.42 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 nbias units
+xcopysw copysw ENABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+xpfold PFOLD PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pmos bias unit, low overdrive for headroom
+xpark_pfold PFOLD ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the pmos sources off
+xnfold_source NFOLD PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one pmos bias unit
+xnfold NFOLD NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ nmos bias unit, low overdrive for headroom
+xpark_nfold NFOLD ENABLEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the nmos sources off
+xpcasc_source PCASC NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one nmos bias unit
+xpcasc PCASC PCASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
+xpmcasc_source PMCASC NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one nmos bias unit
+xpmcasc PMCASC PMCASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 of the unit's W/L: the mirror keeps its headroom at ff
+xncasc_source NCASC PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one pmos bias unit
+xncasc NCASC NCASC VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
+cw_pfold PFOLD VSS 20f $ wire estimate
+cw_nfold NFOLD VSS 20f $ wire estimate
+.ends
+
+* T-switch for the nbias line
+.subckt bias_nswitch VDD VSS ENABLE ENABLEB BUFFER REFERENCE LINE
+* When off, the middle node follows the diode node, so the line-side device has no voltage across it.
+xseries1n BUFFER ENABLE middle VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ transmission gate, nmos half for the low part of the swing
+xseries1p BUFFER ENABLEB middle VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ transmission gate, pmos half for the high part of the swing
+xseries2n middle ENABLE LINE VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ transmission gate, nmos half for the low part of the swing
+xseries2p middle ENABLEB LINE VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ transmission gate, pmos half for the high part of the swing
+xshunt middle ENABLE REFERENCE VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos: the nbias diode sits 0.9 to 1.2 V above VSS
+.ends
+
+* T-switch for the pbias line
+.subckt bias_pswitch VDD VSS ENABLE ENABLEB BUFFER REFERENCE LINE
+xseries1n BUFFER ENABLE middle VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ transmission gate, nmos half for the low part of the swing
+xseries1p BUFFER ENABLEB middle VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ transmission gate, pmos half for the high part of the swing
+xseries2n middle ENABLE LINE VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ transmission gate, nmos half for the low part of the swing
+xseries2p middle ENABLEB LINE VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ transmission gate, pmos half for the high part of the swing
+xshunt middle ENABLEB REFERENCE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos: the pbias diode sits 0.7 to 1.1 V below VDD
+.ends
+
+* filter of the nbias line, 660 kOhm into 41 pF, corner near 6 kHz
+.subckt bias_nline DIODE LINE VSS
+xres DIODE LINE VSS sky130_fd_pr__res_high_po w=0.35 l=660 $ 325 Ohm a square nominal
+xcap0 LINE VSS bias_ncap
+xcap1 LINE VSS bias_ncap
+xcap2 LINE VSS bias_ncap
+xcap3 LINE VSS bias_ncap
+xcap4 LINE VSS bias_ncap
+xcap5 LINE VSS bias_ncap
+xcap6 LINE VSS bias_ncap
+xcap7 LINE VSS bias_ncap
+xcap8 LINE VSS bias_ncap
+xcap9 LINE VSS bias_ncap
+xcap10 LINE VSS bias_ncap
+xcap11 LINE VSS bias_ncap
+.ends
+
+* filter of the pbias line
+.subckt bias_pline DIODE LINE VDD VSS
+xres DIODE LINE VSS sky130_fd_pr__res_high_po w=0.35 l=660 $ 325 Ohm a square nominal
+xcap0 LINE VDD bias_pcap
+xcap1 LINE VDD bias_pcap
+xcap2 LINE VDD bias_pcap
+xcap3 LINE VDD bias_pcap
+xcap4 LINE VDD bias_pcap
+xcap5 LINE VDD bias_pcap
+xcap6 LINE VDD bias_pcap
+xcap7 LINE VDD bias_pcap
+xcap8 LINE VDD bias_pcap
+xcap9 LINE VDD bias_pcap
+xcap10 LINE VDD bias_pcap
+xcap11 LINE VDD bias_pcap
 .ends
 
 .subckt bias VDD VSS PD SETTLE NB PB NG PG
@@ -189,65 +267,14 @@ xnen enable enableb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 cw_enable enable VSS 20f $ wire estimate
 cw_enableb enableb VSS 20f $ wire estimate
 
-* buffer bias from the nbias diode, 50 uA a branch at tt
-xcopy pfold NB copysw VSS sky130_fd_pr__nfet_01v8 w=4 l=0.42 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 nbias units
-xcopysw copysw enable VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
-xpfold pfold pfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pmos bias unit, low overdrive for headroom
-xpark_pfold pfold enable VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the pmos sources off
-xnfold_source nfold pfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one pmos bias unit
-xnfold nfold nfold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ nmos bias unit, low overdrive for headroom
-xpark_nfold nfold enableb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the nmos sources off
-xpcasc_source pcasc nfold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one nmos bias unit
-xpcasc pcasc pcasc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
-xpmcasc_source pmcasc nfold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one nmos bias unit
-xpmcasc pmcasc pmcasc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 of the unit's W/L: the mirror keeps its headroom at ff
-xncasc_source ncasc pfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one pmos bias unit
-xncasc ncasc ncasc VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
-cw_pfold pfold VSS 20f $ wire estimate
-cw_nfold nfold VSS 20f $ wire estimate
+* buffers, in unity gain
+xreference VDD VSS enable enableb NB nfold pfold ncasc pcasc pmcasc bias_reference
+xnbuffer VDD VSS enable NB nout nout nfold pfold ncasc pcasc bias_nbuffer
+xpbuffer VDD VSS enableb PB pout pout nfold pfold ncasc pmcasc bias_pbuffer
+xnswitch VDD VSS enable enableb nout NB NG bias_nswitch
+xpswitch VDD VSS enable enableb pout PB PG bias_pswitch
 
-* buffers
-xnbuffer VDD VSS enable NB nout nfold pfold ncasc pcasc bias_nbuffer
-xpbuffer VDD VSS enableb PB pout nfold pfold ncasc pmcasc bias_pbuffer
-
-* T-switches
-* When off, the middle node follows the diode node, so the line-side device has no voltage across it.
-xnseries1n nout enable nmid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ transmission gate: the nmos half carries a line near VSS
-xnseries1p nout enableb nmid VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ transmission gate: the pmos half carries a line near VDD
-xnseries2n nmid enable NG VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ transmission gate: the nmos half carries a line near VSS
-xnseries2p nmid enableb NG VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ transmission gate: the pmos half carries a line near VDD
-xpseries1n pout enable pmid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ transmission gate: the nmos half carries a line near VSS
-xpseries1p pout enableb pmid VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ transmission gate: the pmos half carries a line near VDD
-xpseries2n pmid enable PG VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ transmission gate: the nmos half carries a line near VSS
-xpseries2p pmid enableb PG VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ transmission gate: the pmos half carries a line near VDD
-xnshunt nmid enable NB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the middle node at the diode's voltage
-xpshunt pmid enableb PB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the middle node at the diode's voltage
-
-* filters, 660 kOhm into 41 pF, corner near 6 kHz
-xnres NB NG VSS sky130_fd_pr__res_high_po w=0.35 l=660 $ 325 Ohm a square nominal
-xpres PB PG VSS sky130_fd_pr__res_high_po w=0.35 l=660 $ 325 Ohm a square nominal
-xncap0 NG VSS bias_ncap
-xncap1 NG VSS bias_ncap
-xncap2 NG VSS bias_ncap
-xncap3 NG VSS bias_ncap
-xncap4 NG VSS bias_ncap
-xncap5 NG VSS bias_ncap
-xncap6 NG VSS bias_ncap
-xncap7 NG VSS bias_ncap
-xncap8 NG VSS bias_ncap
-xncap9 NG VSS bias_ncap
-xncap10 NG VSS bias_ncap
-xncap11 NG VSS bias_ncap
-xpcap0 PG VDD bias_pcap
-xpcap1 PG VDD bias_pcap
-xpcap2 PG VDD bias_pcap
-xpcap3 PG VDD bias_pcap
-xpcap4 PG VDD bias_pcap
-xpcap5 PG VDD bias_pcap
-xpcap6 PG VDD bias_pcap
-xpcap7 PG VDD bias_pcap
-xpcap8 PG VDD bias_pcap
-xpcap9 PG VDD bias_pcap
-xpcap10 PG VDD bias_pcap
-xpcap11 PG VDD bias_pcap
+* filters
+xnline NB NG VSS bias_nline
+xpline PB PG VDD VSS bias_pline
 .ends

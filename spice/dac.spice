@@ -1,5 +1,5 @@
 .subckt dac_cell VDD PBIAS CASCODE OUT
-xunit drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.35 uA unit, lvt for headroom at ss
+xunit drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.28 uA unit, lvt for headroom at ss
 xcascode OUT CASCODE drain VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1, Vdsat 0.11 to 0.18 V; L 1 keeps off-state leakage at 19 nA, ff 125 C
 .ends
 
@@ -48,13 +48,13 @@ xpark_input IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 cw_iref IREF VSS 5f $ wire estimate
 
 * pmos reference diode
-xcopy pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 0.7 of the input diode, 7 uA: 0.35 uA a unit
+xcopy pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.12 l=4 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ 0.56 of the input diode, 5.6 uA: 0.28 uA a unit
 xreference VDD pbias dac_reference
 xpark_pbias pbias pdb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, hvt
 cw_pbias pbias VSS 15f $ wire estimate
 
 * wide-swing cascode bias
-xcopy_bias pcascode IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.175 of the input diode, 1.75 uA, five unit currents
+xcopy_bias pcascode IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.14 of the input diode, 1.4 uA, five unit currents
 xenable enabled PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series switch, a few mV at 2.5 uA
 xbias pcascode pcascode enabled VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit at five unit currents: the units keep their margin at ss
 xpark_pcascode pcascode PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
