@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/tdc.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: typ tables corners mismatch check test layout extract wake datasheet
 
@@ -24,5 +25,16 @@ check: test
 	signoff run $(CONFIG) -j $$(nproc) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-layout extract wake datasheet:
+# the wire estimates of the schematic stand for what the layout draws, so LVS compares without them
+layout:
+	mkdir -p build/layout doc
+	$(PYTHON) layout/ring.py build/layout/ring.gds
+	grep -v '^cw_' spice/ring.spice > build/layout/ring_lvs.spice
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/ring.gds doc/ring_layout.png
+
+extract: layout
+	signoff run signoff/ring.toml --only drc,lvs
+	signoff extract signoff/ring.toml ring
+
+wake datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,0 +1,495 @@
+#!/usr/bin/env python3
+"""Draw the ring cell of spice/ring.spice as GDS."""
+
+import math
+import sys
+
+import gdstk
+
+# stage devices, one band each, listed from the top rail down to the bottom rail
+# (name, model, w, l, fingers, upper net, gate net, lower net)
+STAGE = [
+    ("ptapout", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "tapb", "TAP"),
+    ("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "tapb", "TAPEN", "VDD"),
+    ("prun", "pfet_01v8", 16.0, 0.15, 4, "VDD", "RUNB", "prail"),
+    ("pstarve", "pfet_01v8_lvt", 13.2, 0.35, 4, "prail", "PBIAS", "pupper"),
+    ("pinv", "pfet_01v8_lvt", 2.52, 0.35, 2, "pupper", "IN", "OUT"),
+    ("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "OUT", "RESETB", "VDD"),
+    ("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "OUT", "tapb"),
+    ("nreset", "nfet_01v8", 0.42, 0.15, 1, "VSS", "RESET", "OUT"),
+    ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid"),
+    ("ninv", "nfet_01v8_lvt", 1.26, 0.15, 1, "OUT", "IN", "nlower"),
+    ("nstarve", "nfet_01v8", 6.0, 0.42, 2, "nlower", "NBIAS", "nrail"),
+    ("nrun", "nfet_01v8_lvt", 6.0, 0.15, 2, "nrail", "ENABLE", "VSS"),
+    ("ntapb", "nfet_01v8", 0.42, 0.15, 1, "VSS", "TAPEN", "tapmid"),
+    ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "TAP", "tapb", "VSS"),
+]
+
+# met2 tracks of a stage, in the direction of the wave; nets sharing a track
+# must not overlap in height
+STAGE_TRACKS = [["IN"], ["tapb"], ["TAPEN"], ["TAP"], ["VDD", "VSS"],
+                ["RESETB", "RESET", "tapmid"], ["OUT"]]
+
+# stage nets drawn as one met1 lane along the whole line
+LINE_NETS = {"VDD", "VSS", "RUNB", "ENABLE", "PBIAS", "NBIAS"}
+
+# shared devices, in a column left of the line
+CONTROL = [
+    ("pbias", "pfet_01v8_lvt", 1.1, 0.35, 1, "PB", "PB", "VDD"),
+    ("pclamp", "pfet_01v8", 1.0, 0.15, 1, "VDD", "pdb", "PB"),
+    ("ppd", "pfet_01v8_hvt", 0.84, 0.15, 1, "pdb", "PD", "VDD"),
+    ("prunb", "pfet_01v8", 4.0, 0.15, 2, "VDD", "RUN", "runb"),
+    ("penable", "pfet_01v8_hvt", 3.0, 0.15, 2, "enable", "runb", "VDD"),
+    ("pcenb", "pfet_01v8_hvt", 0.84, 0.15, 1, "VDD", "CEN", "cenb"),
+    ("ptapen", "pfet_01v8_hvt", 2.0, 0.15, 1, "tapen", "cenb", "VDD"),
+    ("presetb", "pfet_01v8_hvt", 0.84, 0.15, 1, "VDD", "RST", "resetb"),
+    ("preset", "pfet_01v8", 0.84, 0.15, 1, "reset", "resetb", "VDD"),
+    ("nreset", "nfet_01v8", 0.42, 0.15, 1, "VSS", "resetb", "reset"),
+    ("nresetb", "nfet_01v8", 0.42, 0.15, 1, "resetb", "RST", "VSS"),
+    ("ntapen", "nfet_01v8", 1.0, 0.15, 1, "VSS", "cenb", "tapen"),
+    ("ncenb", "nfet_01v8", 0.42, 0.15, 1, "cenb", "CEN", "VSS"),
+    ("nenable", "nfet_01v8", 1.5, 0.15, 1, "VSS", "runb", "enable"),
+    ("nrunb", "nfet_01v8", 2.0, 0.15, 1, "runb", "RUN", "VSS"),
+    ("npd", "nfet_01v8", 0.42, 0.15, 1, "VSS", "PD", "pdb"),
+    ("nclamp", "nfet_01v8", 1.0, 0.15, 1, "NB", "PD", "VSS"),
+    ("nmirror", "nfet_01v8", 0.5, 0.42, 1, "VSS", "NB", "PB"),
+    ("nbias", "nfet_01v8", 0.5, 0.42, 1, "NB", "NB", "VSS"),
+]
+
+CONTROL_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"], ["PD"], ["pdb"], ["RUN"],
+                  ["runb"], ["enable"], ["CEN"], ["cenb"], ["tapen"], ["RST"],
+                  ["resetb"], ["reset"]]
+CONTROL_PORTS = ["PB", "NB", "PD", "RUN", "CEN", "RST"]
+
+STAGES = 15
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "hvtp": (78, 44),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+GRID = 0.005
+CONTACT = 0.17
+DEVICE_X = 0.6
+LANE = 0.29
+GAP = 0.14
+TRACK_PITCH = 0.5
+TRACK_WIDTH = 0.3
+TRACK_MARGIN = 0.45
+BRIDGE = 1.6
+CHANNEL = 0.6
+MET3 = 0.34
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def ceil_to(value, step):
+    return math.ceil(round(value / step, 6)) * step
+
+
+class Drawing:
+    """Rectangles and labels; x0 = x1 = None marks a box across the whole column."""
+
+    def __init__(self):
+        self.shapes = []
+        self.labels = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        if x0 is not None:
+            x0, x1 = min(x0, x1), max(x0, x1)
+        self.shapes.append((layer, x0, min(y0, y1), x1, max(y0, y1)))
+
+    def label(self, layer, text, x, y):
+        self.labels.append((layer, text, x, y))
+
+    def place(self, other, dx=0.0, dy=0.0, width=None, mirror=False):
+        for layer, x0, y0, x1, y1 in other.shapes:
+            if x0 is None and width is None:
+                self.shapes.append((layer, None, y0 + dy, None, y1 + dy))
+                continue
+            if x0 is None:
+                x0, x1 = 0.0, width
+            if mirror:
+                x0, x1 = width - x1, width - x0
+            self.shapes.append((layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        for layer, text, x, y in other.labels:
+            if mirror:
+                x = width - x
+            self.labels.append((layer, text, x + dx, y + dy))
+
+
+def via1(d, x, y):
+    d.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(d, x, y):
+    d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.box("met3", x - 0.165, y - MET3 / 2, x + 0.165, y + MET3 / 2)
+
+
+# mos device
+
+def finger_width(w, fingers):
+    width = snap(w / fingers)
+    if abs(width * fingers - w) > 0.005 * w:
+        raise ValueError(f"w={w} does not split into {fingers} fingers")
+    return width
+
+
+def band_height(w, fingers):
+    return finger_width(w, fingers) + 1.39
+
+
+def mos(model, w, l, fingers, mirror):
+    """One device band with its bottom at y=0.
+
+    Even diffusion columns reach the upper lane and odd columns the lower
+    one. The gate lane lies between the diffusion and the lower lane, or the
+    upper lane when mirrored. Returns the drawing, its lanes and the width
+    that the device needs.
+    """
+    wf = finger_width(w, fingers)
+    height = wf + 1.39
+    pitch = l + 2 * 0.06 + CONTACT
+    d = Drawing()
+    x0, y0 = DEVICE_X, 0.9
+    right = x0 + fingers * pitch + 0.29
+    d.box("diff", x0, y0, right, y0 + wf)
+
+    count = max(1, math.floor((wf - 0.12 + CONTACT) / (2 * CONTACT) + 1e-6))
+    stack = (2 * count - 1) * CONTACT
+    first = y0 + snap((wf - stack) / 2)
+    for column in range(fingers + 1):
+        cx = x0 + 0.06 + column * pitch
+        for i in range(count):
+            cy = first + i * 2 * CONTACT
+            d.box("licon", cx, cy, cx + CONTACT, cy + CONTACT)
+        if column % 2 == 0:
+            d.box("li", cx, first - 0.08, cx + CONTACT, height - 0.06)
+            d.box("mcon", cx, height - 0.23, cx + CONTACT, height - 0.06)
+        else:
+            d.box("li", cx, 0.06, cx + CONTACT, first + stack + 0.08)
+            d.box("mcon", cx, 0.06, cx + CONTACT, 0.23)
+    for finger in range(fingers):
+        gx = x0 + 0.29 + finger * pitch
+        d.box("poly", gx, 0.42, gx + l, y0 + wf + 0.13)
+
+    # gate bar and contact
+    last_gate = x0 + 0.29 + (fingers - 1) * pitch + l
+    d.box("poly", x0 - 0.47, 0.42, last_gate, 0.75)
+    d.box("licon", x0 - 0.42, 0.50, x0 - 0.25, 0.67)
+    d.box("npc", 0.0, 0.40, x0 - 0.15, 0.77)
+    d.box("li", x0 - 0.42, 0.41, x0 - 0.25, 0.76)
+    d.box("mcon", x0 - 0.42, 0.50, x0 - 0.25, 0.67)
+
+    # implants across the column
+    d.box("psdm" if model.startswith("pfet") else "nsdm",
+          None, y0 - 0.125, None, y0 + wf + 0.125)
+    if model.endswith("lvt"):
+        d.box("lvtn", None, y0 - 0.18, None, y0 + wf + 0.18)
+    if model.endswith("hvt"):
+        d.box("hvtp", None, y0 - 0.18, None, y0 + wf + 0.18)
+
+    even = x0 + 0.06 + (fingers // 2 * 2) * pitch
+    odd = x0 + 0.06 + ((fingers - 1) // 2 * 2 + 1) * pitch
+    spans = {"upper": (x0, even + CONTACT + 0.06),
+             "lower": (x0 + pitch, odd + CONTACT + 0.06),
+             "gate": (x0 - 0.48, x0 - 0.19)}
+    gate = (0.44, 0.73)
+    if mirror:
+        flipped = Drawing()
+        for layer, a, b, c, e in d.shapes:
+            flipped.shapes.append((layer, a, height - e, c, height - b))
+        d = flipped
+        gate = (height - 0.73, height - 0.44)
+        spans["upper"], spans["lower"] = spans["lower"], spans["upper"]
+    lanes = {"upper": (height - LANE, height) + spans["upper"],
+             "gate": gate + spans["gate"],
+             "lower": (0.0, LANE) + spans["lower"]}
+    return d, lanes, right + 0.3
+
+
+def tap_strip(d, kind, x0, x1, y0, rail):
+    """A row of substrate or well ties from x0 to x1, bottom at y0."""
+    d.box("tap", x0, y0, x1, y0 + 0.41)
+    d.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125,
+          x1 + 0.125, y0 + 0.535)
+    d.box("li", x0 + 0.04, y0 + 0.12, x1 - 0.04, y0 + 0.29)
+    x = x0 + 0.12
+    while x + CONTACT <= x1 - 0.12:
+        d.box("licon", x, y0 + 0.12, x + CONTACT, y0 + 0.29)
+        d.box("mcon", x, y0 + 0.12, x + CONTACT, y0 + 0.29)
+        x += 0.5
+    if rail:
+        d.box("met1", x0, y0, x1, y0 + 0.41)
+    else:
+        d.box("met1", x0, y0 + 0.06, x1, y0 + 0.35)
+
+
+# column of bands
+
+class Column:
+    """The bands of one stage, or of the shared devices, between the rails.
+
+    y=0 is the bottom edge of the nwell; p bands stack up from it and n bands
+    down from it, each with its gate lane toward y=0.
+    """
+
+    def __init__(self, devices):
+        self.bands = []
+        self.lanes = []
+        self.width = 0.0
+        y = 0.65 + GAP
+        for dev in reversed([d for d in devices if d[1].startswith("pfet")]):
+            self.add(dev, y, False)
+            y += band_height(dev[2], dev[4]) + GAP
+        self.p_top = y - GAP
+        y = -0.65 - GAP
+        for dev in [d for d in devices if d[1].startswith("nfet")]:
+            y -= band_height(dev[2], dev[4])
+            self.add(dev, y, True)
+            y -= GAP
+        self.n_bottom = y + GAP
+        self.lanes.append(("VDD", 0.36, 0.65, None, None))
+        self.lanes.append(("VSS", -0.65, -0.36, None, None))
+        self.lanes.sort(key=lambda lane: lane[1])
+
+    def add(self, dev, y, mirror):
+        name, model, w, l, fingers, upper, gate, lower = dev
+        drawing, lanes, width = mos(model, w, l, fingers, mirror)
+        self.width = max(self.width, width)
+        self.bands.append((drawing, y))
+        for lane, net in (("upper", upper), ("gate", gate), ("lower", lower)):
+            y0, y1, x0, x1 = lanes[lane]
+            self.lanes.append((net, y + y0, y + y1, x0, x1))
+
+    def lane_y(self, net):
+        return [(lane[1] + lane[2]) / 2 for lane in self.lanes if lane[0] == net]
+
+
+def draw_column(column, width, nets, tracks, line_nets, extra, rails):
+    """Devices, lanes, met2 tracks and their vias of one column.
+
+    nets maps the table's names to the nets of this column, extra lists
+    (net, y) points where a track must reach met3, and rails gives the
+    centres of the VDD and VSS rails.
+    """
+    d = Drawing()
+    for drawing, y in column.bands:
+        d.place(drawing, dy=y)
+
+    x_of = {}
+    for index, group in enumerate(tracks):
+        for generic in group:
+            net = nets(generic)
+            if net in ("VDD", "VSS") and generic not in ("VDD", "VSS"):
+                continue
+            x_of[net] = TRACK_MARGIN + index * TRACK_PITCH
+
+    # lanes reach from their contacts to their track; line nets span the column
+    lanes = []
+    for net, y0, y1, x0, x1 in column.lanes:
+        net, generic = nets(net), net
+        if generic in line_nets or x0 is None:
+            x0, x1 = 0.0, width
+        elif net in x_of:
+            x0 = min(x0, x_of[net] - 0.16)
+            x1 = max(x1, x_of[net] + 0.16)
+        lanes.append([net, generic, y0, y1, x0, x1])
+    for _ in range(2):
+        for a, b in zip(lanes, lanes[1:]):
+            if a[0] == b[0] and b[2] - a[3] < 0.2 and a[0] not in x_of:
+                a[4] = b[4] = min(a[4], b[4])
+                a[5] = b[5] = max(a[5], b[5])
+    for net, generic, y0, y1, x0, x1 in lanes:
+        d.box("met1", x0, y0, x1, y1)
+    for a, b in zip(lanes, lanes[1:]):
+        if a[0] == b[0] and b[2] - a[3] < 0.2:
+            d.box("met1", max(a[4], b[4]), a[3], min(a[5], b[5]), b[2])
+
+    points = {}
+    for net, generic, y0, y1, x0, x1 in lanes:
+        if net in x_of:
+            points.setdefault(net, []).append(((y0 + y1) / 2, "via"))
+    for net, y in extra:
+        points.setdefault(net, []).append((y, "via2"))
+    points.setdefault("VDD", []).append((rails[0], "via"))
+    points.setdefault("VSS", []).append((rails[1], "via"))
+    for net, marks in points.items():
+        if net not in x_of or len(marks) < 2:
+            continue
+        x = x_of[net]
+        ys = [y for y, kind in marks]
+        d.box("met2", x - TRACK_WIDTH / 2, min(ys) - 0.2,
+              x + TRACK_WIDTH / 2, max(ys) + 0.2)
+        for y, kind in marks:
+            (via1 if kind == "via" else via2)(d, x, y)
+    return d, x_of
+
+
+def stage_nets(k):
+    reset_low = k < 2 or k % 2 == 1
+    names = {
+        "IN": f"N{(k - 1) % STAGES}", "OUT": f"N{k}",
+        "PBIAS": "PG", "NBIAS": "NG", "RUNB": "runb", "ENABLE": "enable",
+        "TAPEN": "tapen", "RESET": "reset" if reset_low else "VSS",
+        "RESETB": "VDD" if reset_low else "resetb",
+        "TAP": {0: "CKA", 1: "CKB"}.get(k, f"tap{k}"),
+        "VDD": "VDD", "VSS": "VSS",
+    }
+    return lambda net: names.get(net, f"x{k}_{net}")
+
+
+def slot(k):
+    """Slot along the line: stages 0 to 7 run right, 8 to 14 run back between them."""
+    if k <= 7:
+        return 2 * k, False
+    return 29 - 2 * k, True
+
+
+def wire_channel(k):
+    """Met3 row of the node that stage k drives."""
+    return CHANNEL if k <= 6 else -CHANNEL
+
+
+def ring():
+    top = Drawing()
+    stage = Column(STAGE)
+    control = Column(CONTROL)
+    pitch = ceil_to(max(stage.width,
+                        2 * TRACK_MARGIN + (len(STAGE_TRACKS) - 1) * TRACK_PITCH),
+                    0.1)
+    control_width = ceil_to(max(
+        control.width,
+        2 * TRACK_MARGIN + (len(CONTROL_TRACKS) - 1) * TRACK_PITCH), 0.1)
+    control_x = -BRIDGE - control_width
+    line_right = STAGES * pitch
+
+    # rails, ties and well
+    rail_top = max(stage.p_top, control.p_top) + GAP
+    rail_bottom = min(stage.n_bottom, control.n_bottom) - GAP - 0.41
+    rails = (rail_top + 0.205, rail_bottom + 0.205)
+    tap_strip(top, "n", control_x, line_right, rail_top, True)
+    tap_strip(top, "p", control_x, line_right, rail_bottom, True)
+    tap_strip(top, "n", control_x, line_right, 0.30, False)
+    tap_strip(top, "p", control_x, line_right, -0.71, False)
+    top.box("nwell", control_x - 0.3, 0.0, line_right + 0.3, rail_top + 0.71)
+
+    # met3 rows: two node channels, three shared lines, two jumps
+    bus_y = {"tapen": stage.lane_y("TAPEN")[0],
+             "resetb": stage.lane_y("RESETB")[0],
+             "reset": stage.lane_y("RESET")[0]}
+    jump_y = {"runb": stage.lane_y("RUNB")[0],
+              "enable": stage.lane_y("ENABLE")[0]}
+    rows = sorted(list(bus_y.values()) + list(jump_y.values())
+                  + [CHANNEL, -CHANNEL])
+    for a, b in zip(rows, rows[1:]):
+        assert b - a >= 2 * MET3, "met3 rows too close"
+
+    # stages
+    ends = {}
+    for k in range(STAGES):
+        position, mirrored = slot(k)
+        nets = stage_nets(k)
+        extra = [(nets("OUT"), wire_channel(k)),
+                 (nets("IN"), wire_channel((k - 1) % STAGES)),
+                 ("tapen", bus_y["tapen"])]
+        if nets("RESETB") == "resetb":
+            extra.append(("resetb", bus_y["resetb"]))
+        if nets("RESET") == "reset":
+            extra.append(("reset", bus_y["reset"]))
+        d, x_of = draw_column(stage, pitch, nets, STAGE_TRACKS, LINE_NETS,
+                              extra, rails)
+        if k < 2:
+            tap = nets("TAP")
+            ys = stage.lane_y("TAP")
+            d.label("met2", tap, x_of[tap], sum(ys) / len(ys))
+        x = position * pitch
+
+        def absolute(local):
+            return x + (pitch - local if mirrored else local)
+        ends[k] = (absolute(x_of[nets("OUT")]), absolute(x_of[nets("IN")]))
+        top.place(d, dx=x, width=pitch, mirror=mirrored)
+
+    # node wires, each drawn to the length of the longest
+    wires = []
+    for k in range(STAGES):
+        start = ends[k][0]
+        stop = ends[(k + 1) % STAGES][1]
+        wires.append((k, min(start, stop), max(start, stop)))
+    longest = max(b - a for k, a, b in wires)
+    runs = {CHANNEL: [], -CHANNEL: []}
+    for k, a, b in wires:
+        extend = longest - (b - a)
+        if (a + b) / 2 > line_right / 2:
+            a -= extend
+        else:
+            b += extend
+        y = wire_channel(k)
+        top.box("met3", a - 0.165, y - MET3 / 2, b + 0.165, y + MET3 / 2)
+        top.label("met3", f"N{k}", ends[k][0], y)
+        runs[y].append((a, b))
+    for y, spans in runs.items():
+        spans.sort()
+        for (a0, a1), (b0, b1) in zip(spans, spans[1:]):
+            assert b0 - a1 >= 0.33 + 0.3, "node wires too close"
+
+    # shared devices
+    extra = [(net, y) for net, y in list(bus_y.items()) + list(jump_y.items())]
+    identity = lambda net: net
+    d, x_of = draw_column(control, control_width, identity, CONTROL_TRACKS,
+                          {"VDD", "VSS"}, extra, rails)
+    for net in CONTROL_PORTS:
+        ys = control.lane_y(net)
+        d.label("met2", net, x_of[net], sum(ys) / len(ys))
+    top.place(d, dx=control_x, width=control_width)
+
+    # shared lines and jumps to the line's lanes
+    for net, y in bus_y.items():
+        top.box("met3", control_x + x_of[net] - 0.165, y - MET3 / 2,
+                line_right - 0.2, y + MET3 / 2)
+    for net, y in jump_y.items():
+        top.box("met1", -0.6, y - LANE / 2, 0.0, y + LANE / 2)
+        top.box("met2", -0.5, y - 0.2, -0.2, y + 0.2)
+        via1(top, -0.35, y)
+        via2(top, -0.35, y)
+        top.box("met3", control_x + x_of[net] - 0.165, y - MET3 / 2,
+                -0.35, y + MET3 / 2)
+
+    # port labels
+    top.label("met1", "VDD", 0.5, rails[0])
+    top.label("met1", "VSS", 0.5, rails[1])
+    top.label("met1", "PG", 0.05, stage.lane_y("PBIAS")[0])
+    top.label("met1", "NG", 0.05, stage.lane_y("NBIAS")[0])
+    top.box("met1", -1.2, 1.8, -0.8, 2.2)
+    top.label("met1", "IB", -1.0, 2.0)
+    return top
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ring.gds"
+    top = ring()
+    lib = gdstk.Library("bulwark_ring")
+    cell = lib.new_cell("ring")
+    for layer, x0, y0, x1, y1 in top.shapes:
+        number, kind = LAYER[layer]
+        cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                 layer=number, datatype=kind))
+    for layer, text, x, y in top.labels:
+        number, kind = LABEL[layer]
+        cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number,
+                             texttype=kind))
+    lib.write_gds(out)
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    print(f"ring: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
