@@ -35,7 +35,6 @@ LINE_NETS = {"VDD", "VSS", "RUNB", "ENABLE", "PBIAS", "NBIAS"}
 
 # shared devices, in a column left of the line
 CONTROL = [
-    ("pbias", "pfet_01v8_lvt", 1.1, 0.35, 1, "PB", "PB", "VDD"),
     ("pclamp", "pfet_01v8", 1.0, 0.15, 1, "VDD", "pdb", "PB"),
     ("ppd", "pfet_01v8_hvt", 0.84, 0.15, 1, "pdb", "PD", "VDD"),
     ("prunb", "pfet_01v8", 4.0, 0.15, 2, "VDD", "RUN", "runb"),
@@ -52,8 +51,21 @@ CONTROL = [
     ("nrunb", "nfet_01v8", 2.0, 0.15, 1, "runb", "RUN", "VSS"),
     ("npd", "nfet_01v8", 0.42, 0.15, 1, "VSS", "PD", "pdb"),
     ("nclamp", "nfet_01v8", 1.0, 0.15, 1, "NB", "PD", "VSS"),
-    ("nmirror", "nfet_01v8", 0.5, 0.42, 1, "VSS", "NB", "PB"),
-    ("nbias", "nfet_01v8", 0.5, 0.42, 1, "NB", "NB", "VSS"),
+]
+
+# ends of the line: the bias diodes beside the starving devices, with a dummy
+# finger outside them; (band, left end, right end), devices as in STAGE
+ENDS = [
+    ("pstarve",
+     [("pdummy", "pfet_01v8_lvt", 3.3, 0.35, 1, "VDD", "VDD", "VDD"),
+      ("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")],
+     [("pdummy", "pfet_01v8_lvt", 3.3, 0.35, 1, "VDD", "VDD", "VDD"),
+      ("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")]),
+    ("nstarve",
+     [("ndummy", "nfet_01v8", 3.0, 0.42, 1, "VSS", "VSS", "VSS"),
+      ("nbias", "nfet_01v8", 0.5, 0.42, 1, "NB", "NB", "VSS")],
+     [("ndummy", "nfet_01v8", 3.0, 0.42, 1, "VSS", "VSS", "VSS"),
+      ("nmirror", "nfet_01v8", 0.5, 0.42, 1, "PB", "NB", "VSS")]),
 ]
 
 CONTROL_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"], ["PD"], ["pdb"], ["RUN"],
@@ -244,6 +256,7 @@ class Column:
     def __init__(self, devices):
         self.bands = []
         self.lanes = []
+        self.band_y = {}
         self.width = 0.0
         y = 0.65 + GAP
         for dev in reversed([d for d in devices if d[1].startswith("pfet")]):
@@ -260,14 +273,30 @@ class Column:
         self.lanes.append(("VSS", -0.65, -0.36, None, None))
         self.lanes.sort(key=lambda lane: lane[1])
 
-    def add(self, dev, y, mirror):
+    def add(self, dev, y, mirror, x=0.0):
         name, model, w, l, fingers, upper, gate, lower = dev
         drawing, lanes, width = mos(model, w, l, fingers, mirror)
         self.width = max(self.width, width)
-        self.bands.append((drawing, y))
+        self.band_y[name] = (y, mirror)
+        self.bands.append((drawing, x, y))
         for lane, net in (("upper", upper), ("gate", gate), ("lower", lower)):
             y0, y1, x0, x1 = lanes[lane]
-            self.lanes.append((net, y + y0, y + y1, x0, x1))
+            self.lanes.append((net, y + y0, y + y1, x0 + x, x1 + x))
+        return width
+
+    @classmethod
+    def end(cls, stage, side):
+        """The bands of one end of the line, at the heights of the stage's bands."""
+        column = cls([])
+        column.lanes = [lane for lane in column.lanes if lane[3] is None]
+        for band, *ends in ENDS:
+            y, mirror = stage.band_y[band]
+            x = 0.0
+            for dev in ends[side]:
+                x += column.add(dev, y, mirror, x)
+        column.width = x
+        column.lanes.sort(key=lambda lane: lane[1])
+        return column
 
     def lane_y(self, net):
         return [(lane[1] + lane[2]) / 2 for lane in self.lanes if lane[0] == net]
@@ -281,16 +310,18 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
     centres of the VDD and VSS rails.
     """
     d = Drawing()
-    for drawing, y in column.bands:
-        d.place(drawing, dy=y)
+    for drawing, x, y in column.bands:
+        d.place(drawing, dx=x, dy=y)
 
     x_of = {}
     for index, group in enumerate(tracks):
+        x, group = group if isinstance(group, tuple) else (
+            TRACK_MARGIN + index * TRACK_PITCH, group)
         for generic in group:
             net = nets(generic)
             if net in ("VDD", "VSS") and generic not in ("VDD", "VSS"):
                 continue
-            x_of[net] = TRACK_MARGIN + index * TRACK_PITCH
+            x_of[net] = x
 
     # lanes reach from their contacts to their track; line nets span the column
     lanes = []
@@ -304,7 +335,7 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
         lanes.append([net, generic, y0, y1, x0, x1])
     for _ in range(2):
         for a, b in zip(lanes, lanes[1:]):
-            if a[0] == b[0] and b[2] - a[3] < 0.2 and a[0] not in x_of:
+            if a[0] == b[0] and 0 < b[2] - a[3] < 0.2 and a[0] not in x_of:
                 a[4] = b[4] = min(a[4], b[4])
                 a[5] = b[5] = max(a[5], b[5])
     for net, generic, y0, y1, x0, x1 in lanes:
@@ -368,23 +399,33 @@ def ring():
     control_width = ceil_to(max(
         control.width,
         2 * TRACK_MARGIN + (len(CONTROL_TRACKS) - 1) * TRACK_PITCH), 0.1)
-    control_x = -BRIDGE - control_width
+    ends = [Column.end(stage, side) for side in (0, 1)]
+    end_width = ceil_to(max(end.width for end in ends) + 2 * TRACK_PITCH
+                        + TRACK_MARGIN, 0.1)
+    end_tracks = [(TRACK_MARGIN, ["VDD", "VSS"]),
+                  (end_width - TRACK_MARGIN - TRACK_PITCH, ["PB"]),
+                  (end_width - TRACK_MARGIN, ["NB"])]
     line_right = STAGES * pitch
+    bridge_x = -end_width
+    control_x = bridge_x - BRIDGE - control_width
+    right = line_right + end_width
 
     # rails, ties and well
     rail_top = max(stage.p_top, control.p_top) + GAP
     rail_bottom = min(stage.n_bottom, control.n_bottom) - GAP - 0.41
     rails = (rail_top + 0.205, rail_bottom + 0.205)
-    tap_strip(top, "n", control_x, line_right, rail_top, True)
-    tap_strip(top, "p", control_x, line_right, rail_bottom, True)
-    tap_strip(top, "n", control_x, line_right, 0.30, False)
-    tap_strip(top, "p", control_x, line_right, -0.71, False)
-    top.box("nwell", control_x - 0.3, 0.0, line_right + 0.3, rail_top + 0.71)
+    tap_strip(top, "n", control_x, right, rail_top, True)
+    tap_strip(top, "p", control_x, right, rail_bottom, True)
+    tap_strip(top, "n", control_x, right, 0.30, False)
+    tap_strip(top, "p", control_x, right, -0.71, False)
+    top.box("nwell", control_x - 0.3, 0.0, right + 0.3, rail_top + 0.71)
 
-    # met3 rows: two node channels, three shared lines, two jumps
+    # met3 rows: two node channels, five shared lines, two jumps
     bus_y = {"tapen": stage.lane_y("TAPEN")[0],
              "resetb": stage.lane_y("RESETB")[0],
-             "reset": stage.lane_y("RESET")[0]}
+             "reset": stage.lane_y("RESET")[0],
+             "PB": stage.lane_y("PBIAS")[0],
+             "NB": stage.lane_y("NBIAS")[0]}
     jump_y = {"runb": stage.lane_y("RUNB")[0],
               "enable": stage.lane_y("ENABLE")[0]}
     rows = sorted(list(bus_y.values()) + list(jump_y.values())
@@ -393,7 +434,7 @@ def ring():
         assert b - a >= 2 * MET3, "met3 rows too close"
 
     # stages
-    ends = {}
+    pins = {}
     for k in range(STAGES):
         position, mirrored = slot(k)
         nets = stage_nets(k)
@@ -414,14 +455,14 @@ def ring():
 
         def absolute(local):
             return x + (pitch - local if mirrored else local)
-        ends[k] = (absolute(x_of[nets("OUT")]), absolute(x_of[nets("IN")]))
+        pins[k] = (absolute(x_of[nets("OUT")]), absolute(x_of[nets("IN")]))
         top.place(d, dx=x, width=pitch, mirror=mirrored)
 
     # node wires, each drawn to the length of the longest
     wires = []
     for k in range(STAGES):
-        start = ends[k][0]
-        stop = ends[(k + 1) % STAGES][1]
+        start = pins[k][0]
+        stop = pins[(k + 1) % STAGES][1]
         wires.append((k, min(start, stop), max(start, stop)))
     longest = max(b - a for k, a, b in wires)
     runs = {CHANNEL: [], -CHANNEL: []}
@@ -433,16 +474,28 @@ def ring():
             b += extend
         y = wire_channel(k)
         top.box("met3", a - 0.165, y - MET3 / 2, b + 0.165, y + MET3 / 2)
-        top.label("met3", f"N{k}", ends[k][0], y)
+        top.label("met3", f"N{k}", pins[k][0], y)
         runs[y].append((a, b))
     for y, spans in runs.items():
         spans.sort()
         for (a0, a1), (b0, b1) in zip(spans, spans[1:]):
             assert b0 - a1 >= 0.33 + 0.3, "node wires too close"
 
+    # ends of the line
+    identity = lambda net: net
+    extra = [("PB", bus_y["PB"]), ("NB", bus_y["NB"])]
+    for side, end in enumerate(ends):
+        d, x_of = draw_column(end, end_width, identity, end_tracks,
+                              set(), extra, rails)
+        if side == 0:
+            top.place(d, dx=-end_width, width=end_width)
+        else:
+            top.place(d, dx=line_right, width=end_width, mirror=True)
+    bus_right = {net: line_right + end_width - x
+                 for x, (net,) in end_tracks[1:]}
+
     # shared devices
     extra = [(net, y) for net, y in list(bus_y.items()) + list(jump_y.items())]
-    identity = lambda net: net
     d, x_of = draw_column(control, control_width, identity, CONTROL_TRACKS,
                           {"VDD", "VSS"}, extra, rails)
     for net in CONTROL_PORTS:
@@ -450,25 +503,27 @@ def ring():
         d.label("met2", net, x_of[net], sum(ys) / len(ys))
     top.place(d, dx=control_x, width=control_width)
 
-    # shared lines and jumps to the line's lanes
+    # shared lines, and jumps to the line's lanes
     for net, y in bus_y.items():
+        stop = bus_right.get(net, line_right - 0.2)
         top.box("met3", control_x + x_of[net] - 0.165, y - MET3 / 2,
-                line_right - 0.2, y + MET3 / 2)
+                stop + 0.165, y + MET3 / 2)
     for net, y in jump_y.items():
-        top.box("met1", -0.6, y - LANE / 2, 0.0, y + LANE / 2)
-        top.box("met2", -0.5, y - 0.2, -0.2, y + 0.2)
-        via1(top, -0.35, y)
-        via2(top, -0.35, y)
+        x = bridge_x - 0.35
+        top.box("met1", x - 0.25, y - LANE / 2, 0.0, y + LANE / 2)
+        top.box("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+        via1(top, x, y)
+        via2(top, x, y)
         top.box("met3", control_x + x_of[net] - 0.165, y - MET3 / 2,
-                -0.35, y + MET3 / 2)
+                x, y + MET3 / 2)
 
     # port labels
     top.label("met1", "VDD", 0.5, rails[0])
     top.label("met1", "VSS", 0.5, rails[1])
     top.label("met1", "PG", 0.05, stage.lane_y("PBIAS")[0])
     top.label("met1", "NG", 0.05, stage.lane_y("NBIAS")[0])
-    top.box("met1", -1.2, 1.8, -0.8, 2.2)
-    top.label("met1", "IB", -1.0, 2.0)
+    top.box("met1", bridge_x - 1.2, 1.8, bridge_x - 0.8, 2.2)
+    top.label("met1", "IB", bridge_x - 1.0, 2.0)
     return top
 
 
