@@ -26,9 +26,9 @@ STAGE = [
 ]
 
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
-# must not overlap in height
-STAGE_TRACKS = [["IN"], ["tapb"], ["TAPEN"], ["TAP"], ["VDD", "VSS"],
-                ["RESETB", "RESET", "tapmid"], ["OUT"]]
+# must not overlap in height, and the empty places keep the node tracks apart
+STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["tapb"], ["TAPEN"], ["TAP"],
+                ["VDD", "VSS"], ["RESETB", "RESET", "tapmid"]]
 
 # stage nets drawn as one met1 lane along the whole line
 LINE_NETS = {"VDD", "VSS", "RUNB", "ENABLE", "PBIAS", "NBIAS"}
@@ -53,20 +53,20 @@ CONTROL = [
     ("nclamp", "nfet_01v8", 1.0, 0.15, 1, "NB", "PD", "VSS"),
 ]
 
-# ends of the line: the bias diodes beside the starving devices, with a dummy
-# finger outside them; (band, left end, right end), devices as in STAGE
-ENDS = [
+# bias diodes at the two ends of the starving rows: (row, left end, right end);
+# each end also gets a dummy finger of the row's device outside the diode.
+# The p diode is split in halves so that its centre is the line's centre. The
+# n diode and its mirror are single 0.5 um units, too narrow to split, so they
+# face each other from the two ends.
+BIAS = [
     ("pstarve",
-     [("pdummy", "pfet_01v8_lvt", 3.3, 0.35, 1, "VDD", "VDD", "VDD"),
-      ("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")],
-     [("pdummy", "pfet_01v8_lvt", 3.3, 0.35, 1, "VDD", "VDD", "VDD"),
-      ("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")]),
+     [("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")],
+     [("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")]),
     ("nstarve",
-     [("ndummy", "nfet_01v8", 3.0, 0.42, 1, "VSS", "VSS", "VSS"),
-      ("nbias", "nfet_01v8", 0.5, 0.42, 1, "NB", "NB", "VSS")],
-     [("ndummy", "nfet_01v8", 3.0, 0.42, 1, "VSS", "VSS", "VSS"),
-      ("nmirror", "nfet_01v8", 0.5, 0.42, 1, "PB", "NB", "VSS")]),
+     [("nbias", "nfet_01v8", 0.5, 0.42, 1, "NB", "NB", "VSS")],
+     [("nmirror", "nfet_01v8", 0.5, 0.42, 1, "PB", "NB", "VSS")]),
 ]
+BIAS_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"]]
 
 CONTROL_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"], ["PD"], ["pdb"], ["RUN"],
                   ["runb"], ["enable"], ["CEN"], ["cenb"], ["tapen"], ["RST"],
@@ -286,15 +286,19 @@ class Column:
 
     @classmethod
     def end(cls, stage, side):
-        """The bands of one end of the line, at the heights of the stage's bands."""
+        """One end of the line, at the heights of the stage's bands."""
         column = cls([])
-        column.lanes = [lane for lane in column.lanes if lane[3] is None]
-        for band, *ends in ENDS:
-            y, mirror = stage.band_y[band]
+        rows = {dev[0]: dev for dev in STAGE}
+        for row, *ends in BIAS:
+            y, mirror = stage.band_y[row]
+            name, model, w, l, fingers = rows[row][:5]
+            rail = "VDD" if model.startswith("pfet") else "VSS"
+            dummy = (f"{row}_dummy", model, finger_width(w, fingers), l, 1,
+                     rail, rail, rail)
             x = 0.0
-            for dev in ends[side]:
+            for dev in [dummy] + ends[side]:
                 x += column.add(dev, y, mirror, x)
-        column.width = x
+            column.width = max(column.width, x)
         column.lanes.sort(key=lambda lane: lane[1])
         return column
 
@@ -400,11 +404,11 @@ def ring():
         control.width,
         2 * TRACK_MARGIN + (len(CONTROL_TRACKS) - 1) * TRACK_PITCH), 0.1)
     ends = [Column.end(stage, side) for side in (0, 1)]
-    end_width = ceil_to(max(end.width for end in ends) + 2 * TRACK_PITCH
-                        + TRACK_MARGIN, 0.1)
-    end_tracks = [(TRACK_MARGIN, ["VDD", "VSS"]),
-                  (end_width - TRACK_MARGIN - TRACK_PITCH, ["PB"]),
-                  (end_width - TRACK_MARGIN, ["NB"])]
+    end_width = ceil_to(max(end.width for end in ends) + TRACK_MARGIN
+                        + (len(BIAS_TRACKS) - 2) * TRACK_PITCH + 0.2, 0.1)
+    end_tracks = [(TRACK_MARGIN, BIAS_TRACKS[0])] + [
+        (end_width - TRACK_MARGIN - (len(BIAS_TRACKS) - 1 - i) * TRACK_PITCH, group)
+        for i, group in enumerate(BIAS_TRACKS) if i > 0]
     line_right = STAGES * pitch
     bridge_x = -end_width
     control_x = bridge_x - BRIDGE - control_width
@@ -467,19 +471,23 @@ def ring():
     longest = max(b - a for k, a, b in wires)
     runs = {CHANNEL: [], -CHANNEL: []}
     for k, a, b in wires:
+        runs[wire_channel(k)].append((k, a, b))
+
+    def clear(k, a, b):
+        return all(b + 0.63 <= c or d + 0.63 <= a
+                   for j, c, d in runs[wire_channel(k)] if j != k)
+
+    # a short wire grows a stub past one of its ends, where the channel is free
+    for k, a, b in wires:
         extend = longest - (b - a)
-        if (a + b) / 2 > line_right / 2:
-            a -= extend
-        else:
+        if clear(k, a, b + extend):
             b += extend
+        else:
+            a -= extend
+        assert clear(k, a, b), "no room to lengthen a node wire"
         y = wire_channel(k)
         top.box("met3", a - 0.165, y - MET3 / 2, b + 0.165, y + MET3 / 2)
         top.label("met3", f"N{k}", pins[k][0], y)
-        runs[y].append((a, b))
-    for y, spans in runs.items():
-        spans.sort()
-        for (a0, a1), (b0, b1) in zip(spans, spans[1:]):
-            assert b0 - a1 >= 0.33 + 0.3, "node wires too close"
 
     # ends of the line
     identity = lambda net: net
@@ -492,7 +500,7 @@ def ring():
         else:
             top.place(d, dx=line_right, width=end_width, mirror=True)
     bus_right = {net: line_right + end_width - x
-                 for x, (net,) in end_tracks[1:]}
+                 for x, group in end_tracks[1:] for net in group}
 
     # shared devices
     extra = [(net, y) for net, y in list(bus_y.items()) + list(jump_y.items())]
