@@ -356,11 +356,16 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
         points.setdefault(net, []).append((y, "via2"))
     points.setdefault("VDD", []).append((rails[0], "via"))
     points.setdefault("VSS", []).append((rails[1], "via"))
+    drawn = []
     for net, marks in points.items():
         if net not in x_of or len(marks) < 2:
             continue
         x = x_of[net]
         ys = [y for y, kind in marks]
+        for other, y0, y1 in drawn:
+            assert other != x or min(ys) - 0.6 > y1 or max(ys) + 0.6 < y0, \
+                f"tracks of {net} and another net overlap"
+        drawn.append((x, min(ys), max(ys)))
         d.box("met2", x - TRACK_WIDTH / 2, min(ys) - 0.2,
               x + TRACK_WIDTH / 2, max(ys) + 0.2)
         for y, kind in marks:
@@ -424,10 +429,11 @@ def ring():
     tap_strip(top, "p", control_x, right, -0.71, False)
     top.box("nwell", control_x - 0.3, 0.0, right + 0.3, rail_top + 0.71)
 
-    # met3 rows: two node channels, five shared lines, two jumps
+    # met3 rows: two node channels, five shared lines, two jumps; the reset
+    # lines sit at mirror heights so that both channels see the same
     bus_y = {"tapen": stage.lane_y("TAPEN")[0],
              "resetb": stage.lane_y("RESETB")[0],
-             "reset": stage.lane_y("RESET")[0],
+             "reset": -stage.lane_y("RESETB")[0],
              "PB": stage.lane_y("PBIAS")[0],
              "NB": stage.lane_y("NBIAS")[0]}
     jump_y = {"runb": stage.lane_y("RUNB")[0],
