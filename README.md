@@ -102,9 +102,10 @@ built yet are listed in `signoff/pending`, which `make check` prints. The comman
 | `make check` | the unit tests, then `signoff run signoff/tdc.toml` at every corner, then `signoff/pending` |
 | `make tables` | gm/ID and starved-inverter delay tables of the kit's devices, into `build/tables` |
 | `make corners`, `make mismatch` | the benches at tt, ss and ff, and the DNL bench over 20 mismatch samples |
+| `make layout` | the ring's layout from `layout/ring.py` into `build/layout/ring.gds`, and its picture `doc/ring_layout.png` |
+| `make extract` | DRC and LVS of the ring (`signoff run signoff/ring.toml --only drc,lvs`), then its extracted netlist `build/extracted/ring.spice` |
 
-`make layout`, `make extract`, `make wake` and `make datasheet` are not built yet and fail with that
-message.
+`make wake` and `make datasheet` are not built yet and fail with that message.
 
 ## Files
 
@@ -113,6 +114,7 @@ message.
 | `spice/` | one block a file (dac, ring, sampler, counter, schmitt, control) and `tdc.spice`, which connects them |
 | `benches/` | block benches as plain ngspice decks, and the decks of `make tables` |
 | `bulwark/` | decoder, trim search, measurement code and the command benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the ring's layout script and the script that renders its picture |
+| `signoff/` | the sign-off configurations (`tdc.toml`, and `ring.toml` for the drawn ring), the locked limits and the pending list |
 | `doc/` | design review findings and design notes |
 | `tests/` | unit tests of the decoder, the search, the measurements and the tables |
