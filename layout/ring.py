@@ -31,7 +31,7 @@ STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["tapb"], ["TAPEN"], ["TAP"],
                 ["VDD", "VSS"], ["RESETB", "RESET", "tapmid"]]
 
 # stage nets drawn as one met1 lane along the whole line
-LINE_NETS = {"VDD", "VSS", "RUNB", "ENABLE", "PBIAS", "NBIAS"}
+LINE_NETS = {"RUNB", "ENABLE", "PBIAS", "NBIAS"}
 
 # shared devices, in a column left of the line
 CONTROL = [
