@@ -88,6 +88,34 @@ The trim code comes from a successive-approximation search (`bulwark/trim.py`, t
 wake-up logic). Five steps from the top bit keep a trial bit while the ring counts fewer than 267
 periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266.7.
 
+## Ring layout
+
+`layout/ring.py` draws the ring with gdstk from tables of devices at the top of the script, so a change
+of the schematic is a change of a table row. A stage is a column of bands, one device to a band, with the
+pMOS devices above the lower edge of the nwell and the nMOS devices below it, every gate toward that
+edge. Sources, gates and drains reach horizontal met1 lanes. The lanes of the run gates and of the
+starving gates (PG, NG) run along the whole line, and the other nets of a stage join on its vertical
+met2 tracks. The fifteen stages stand in one line in the order 0, 14, 1, 13, 2, 12, ... 7, with the
+returning stages 8 to 14 mirrored, so every node runs on met3 from its stage over one neighbour to the
+next stage, N14 back to stage 0 included. Every node wire is drawn to the same length, and the two
+shortest ones (N7 and N14, at the ends of the line) get a stub to reach it.
+
+The bias diodes stand at both ends of the starving rows, each with a dummy finger of the starving
+device outside it. The pMOS diode is split in halves, one at each end, so that its centre is the line's
+centre. The nMOS diode and its mirror are single 0.5 um units, which can't be split, so one stands at
+each end. The devices that the stages share (run, tap-enable and reset drivers, power-down clamps)
+stand in a column left of the line.
+
+| Figure | Value |
+|---|---|
+| Size | 93.1 x 44.6 um |
+| Wiring capacitance of each node, Magic, coupling included | 9.0 fF (N7 and N14 8.6 fF), against 3 fF estimated in the schematic |
+| DRC, KLayout deck and Magic's full rules | clean |
+| LVS, netgen through signoff | 229 devices and 28 ports match |
+
+LVS compares the layout with the schematic less its wire-estimate capacitors, which `make layout`
+writes to `build/layout/ring_lvs.spice`, because signoff refuses ideal elements.
+
 ## Verification
 
 The project needs `signoff`, the sign-off command installed on the design machines. It judges every row
