@@ -53,18 +53,20 @@ CONTROL = [
     ("nclamp", "nfet_01v8", 1.0, 0.15, 1, "NB", "PD", "VSS"),
 ]
 
-# bias diodes at the two ends of the starving rows: (row, left end, right end);
-# each end also gets a dummy finger of the row's device outside the diode.
+# bias diodes at the two ends of the starving rows: (row, left end, right end),
+# listed from the outside in, a list standing for devices stacked in the row's
+# height; each end also gets a dummy finger of the row's device outside them.
 # The p diode is split in halves so that its centre is the line's centre. The
 # n diode and its mirror are single 0.5 um units, too narrow to split, so they
-# face each other from the two ends.
+# stand together as a matched pair at one end.
 BIAS = [
     ("pstarve",
      [("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")],
      [("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")]),
     ("nstarve",
-     [("nbias", "nfet_01v8", 0.5, 0.42, 1, "NB", "NB", "VSS")],
-     [("nmirror", "nfet_01v8", 0.5, 0.42, 1, "PB", "NB", "VSS")]),
+     [[("nbias", "nfet_01v8", 0.5, 0.42, 1, "NB", "NB", "VSS"),
+       ("nmirror", "nfet_01v8", 0.5, 0.42, 1, "PB", "NB", "VSS")]],
+     []),
 ]
 BIAS_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"]]
 
@@ -295,9 +297,16 @@ class Column:
             rail = "VDD" if model.startswith("pfet") else "VSS"
             dummy = (f"{row}_dummy", model, finger_width(w, fingers), l, 1,
                      rail, rail, rail)
+            height = band_height(w, fingers)
             x = 0.0
-            for dev in [dummy] + ends[side]:
-                x += column.add(dev, y, mirror, x)
+            for item in [dummy] + ends[side]:
+                stack = item if isinstance(item, list) else [item]
+                top, widest = y, 0.0
+                for dev in stack:
+                    widest = max(widest, column.add(dev, top, mirror, x))
+                    top += band_height(dev[2], dev[4]) + GAP
+                assert top - GAP <= y + height, f"bias stack too tall for {row}"
+                x += widest
             column.width = max(column.width, x)
         column.lanes.sort(key=lambda lane: lane[1])
         return column
@@ -505,8 +514,14 @@ def ring():
             top.place(d, dx=-end_width, width=end_width)
         else:
             top.place(d, dx=line_right, width=end_width, mirror=True)
-    bus_right = {net: line_right + end_width - x
-                 for x, group in end_tracks[1:] for net in group}
+    # a bias line reaches the farthest end that uses it
+    bias_x = {}
+    for x, group in end_tracks[1:]:
+        for net in group:
+            if ends[0].lane_y(net):
+                bias_x[net] = x - end_width
+            if ends[1].lane_y(net):
+                bias_x[net] = line_right + end_width - x
 
     # shared devices
     extra = [(net, y) for net, y in list(bus_y.items()) + list(jump_y.items())]
@@ -519,7 +534,7 @@ def ring():
 
     # shared lines, and jumps to the line's lanes
     for net, y in bus_y.items():
-        stop = bus_right.get(net, line_right - 0.2)
+        stop = bias_x.get(net, line_right - 0.2)
         top.box("met3", control_x + x_of[net] - 0.165, y - MET3 / 2,
                 stop + 0.165, y + MET3 / 2)
     for net, y in jump_y.items():
