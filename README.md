@@ -102,14 +102,14 @@ shortest ones (N7 and N14, at the ends of the line) get a stub to reach it.
 
 The bias diodes stand at both ends of the starving rows, each with a dummy finger of the starving
 device outside it. The pMOS diode is split in halves, one at each end, so that its centre is the line's
-centre. The nMOS diode and its mirror are single 0.5 um units, which can't be split, so one stands at
-each end. The devices that the stages share (run, tap-enable and reset drivers, power-down clamps)
+centre. The nMOS diode and its mirror are single 0.5 um units, which can't be split, so they stand
+stacked as a matched pair at the left end. The devices that the stages share (run, tap-enable and reset drivers, power-down clamps)
 stand in a column left of the line.
 
 | Figure | Value |
 |---|---|
 | Size | 93.1 x 44.6 um |
-| Wiring capacitance of each node, Magic, coupling included | 9.0 fF (N7 and N14 8.6 fF), against 3 fF estimated in the schematic |
+| Wiring capacitance of each node, Magic, coupling included | 9.0 fF (N7 8.5 fF, N14 8.6 fF), against 3 fF estimated in the schematic |
 | DRC, KLayout deck and Magic's full rules | clean |
 | LVS, netgen through signoff | 229 devices and 28 ports match |
 
