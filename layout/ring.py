@@ -13,12 +13,12 @@ STAGE = [
     ("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "tapb", "TAPEN", "VDD"),
     ("prun", "pfet_01v8", 16.0, 0.15, 4, "VDD", "RUNB", "prail"),
     ("pstarve", "pfet_01v8_lvt", 13.2, 0.35, 4, "prail", "PBIAS", "pupper"),
+    ("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "tapb", "OUT", "VDD"),
+    ("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "RESETB", "OUT"),
     ("pinv", "pfet_01v8_lvt", 2.52, 0.35, 2, "pupper", "IN", "OUT"),
-    ("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "OUT", "RESETB", "VDD"),
-    ("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "OUT", "tapb"),
-    ("nreset", "nfet_01v8", 0.42, 0.15, 1, "VSS", "RESET", "OUT"),
-    ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid"),
     ("ninv", "nfet_01v8_lvt", 1.26, 0.15, 1, "OUT", "IN", "nlower"),
+    ("nreset", "nfet_01v8", 0.42, 0.15, 1, "OUT", "RESET", "VSS"),
+    ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid"),
     ("nstarve", "nfet_01v8", 6.0, 0.42, 2, "nlower", "NBIAS", "nrail"),
     ("nrun", "nfet_01v8_lvt", 6.0, 0.15, 2, "nrail", "ENABLE", "VSS"),
     ("ntapb", "nfet_01v8", 0.42, 0.15, 1, "VSS", "TAPEN", "tapmid"),
@@ -28,7 +28,7 @@ STAGE = [
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
 # must not overlap in height, and the empty places keep the node tracks apart
 STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["tapb"], ["TAPEN"], ["TAP"],
-                ["VDD", "VSS"], ["RESETB", "RESET", "tapmid"]]
+                ["VDD", "VSS"], ["RESETB", "RESET", "tapmid"], ["pupper", "nlower"]]
 
 # stage nets drawn as one met1 lane along the whole line
 LINE_NETS = {"RUNB", "ENABLE", "PBIAS", "NBIAS"}
