@@ -93,7 +93,8 @@ periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266
 `layout/ring.py` draws the ring with gdstk from tables of devices at the top of the script, so a change
 of the schematic is a change of a table row. A stage is a column of bands, one device to a band, with the
 pMOS devices above the lower edge of the nwell and the nMOS devices below it, every gate toward that
-edge. Sources, gates and drains reach horizontal met1 lanes. The lanes of the run gates and of the
+edge, and the inverters stand next to that edge so that each node's tracks stay short. Sources, gates
+and drains reach horizontal met1 lanes. The lanes of the run gates and of the
 starving gates (PG, NG) run along the whole line, and the other nets of a stage join on its vertical
 met2 tracks. The fifteen stages stand in one line in the order 0, 14, 1, 13, 2, 12, ... 7, with the
 returning stages 8 to 14 mirrored, so every node runs on met3 from its stage over one neighbour to the
@@ -108,8 +109,8 @@ stand in a column left of the line.
 
 | Figure | Value |
 |---|---|
-| Size | 93.1 x 44.6 um |
-| Wiring capacitance of each node, Magic, coupling included | 9.0 fF (N7 8.5 fF, N14 8.6 fF), against 3 fF estimated in the schematic |
+| Size | 100.6 x 44.6 um |
+| Wiring capacitance of each node, Magic, coupling included | 7.85 fF (N7 7.4 fF, N14 7.6 fF), against 3 fF estimated in the schematic |
 | DRC, KLayout deck and Magic's full rules | clean |
 | LVS, netgen through signoff | 229 devices and 28 ports match |
 
