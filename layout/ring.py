@@ -353,9 +353,16 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
                 a[5] = b[5] = max(a[5], b[5])
     for net, generic, y0, y1, x0, x1 in lanes:
         d.box("met1", x0, y0, x1, y1)
+    pieces = {}
+    for net, generic, *rest in lanes:
+        pieces[net] = pieces.get(net, 0) + 1
     for a, b in zip(lanes, lanes[1:]):
-        if a[0] == b[0] and b[2] - a[3] < 0.2:
+        if a[0] == b[0] and 0 < b[2] - a[3] < 0.2:
             d.box("met1", max(a[4], b[4]), a[3], min(a[5], b[5]), b[2])
+            pieces[a[0]] -= 1
+    for net, count in pieces.items():
+        if count > 1 and net not in x_of:
+            raise ValueError(f"{net} lies on {count} separate lanes and needs a track")
 
     points = {}
     for net, generic, y0, y1, x0, x1 in lanes:
