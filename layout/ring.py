@@ -404,14 +404,14 @@ def stage_nets(k):
 
 def slot(k):
     """Slot along the line: stages 0 to 7 run right, 8 to 14 run back between them."""
-    if k <= 7:
+    if k <= STAGES // 2:
         return 2 * k, False
-    return 29 - 2 * k, True
+    return 2 * STAGES - 1 - 2 * k, True
 
 
 def wire_channel(k):
     """Met3 row of the node that stage k drives."""
-    return CHANNEL if k <= 6 else -CHANNEL
+    return CHANNEL if k < STAGES // 2 else -CHANNEL
 
 
 def ring():
