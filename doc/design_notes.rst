@@ -70,6 +70,27 @@ Shared run switches
    98 uA as stage 1 fought its reset device, and after RUN fell the nodes kept crossing for 78 stage
    delays. Every stage has its own run devices.
 
+Ring layout
+-----------
+
+Node wiring five times the estimate
+   The first drawn ring carried 16.5 fF of wiring on every node against the schematic's 3 fF, because
+   every met1 lane spanned the whole stage and the node tracks ran beside the tap tracks and across the
+   tap and reset bands between the inverters and the nwell edge. Lanes now reach only from their
+   contacts to their track, an empty place keeps each node track from its neighbours, and the inverters
+   stand next to the nwell edge, so the input track spans two bands. That gives 7.85 fF per node
+   (``build/extracted/ring.spice``), with about 13 uW of ring power for each fF.
+
+Nodes 8 to 13 heavier than nodes 0 to 6
+   The reset line ran on met3 0.8 um from the lower node channel and added 0.7 fF to the nodes on it.
+   The reset and reset-bar lines now sit at mirror heights about the nwell edge, and the nodes agree
+   within 0.5 %. N7 and N14, whose wires end at the ends of the line, are still 6 % and 3 % lighter.
+
+LVS against ideal capacitors
+   signoff refuses a schematic with ideal elements, and ``spice/ring.spice`` holds its wire estimates as
+   capacitors. ``make layout`` writes the schematic without them for LVS, since the extraction carries
+   the drawn wiring.
+
 Sampler
 -------
 
