@@ -164,9 +164,9 @@ def mos(model, w, l, fingers, mirror):
     """One device band with its bottom at y=0.
 
     Even diffusion columns reach the upper lane and odd columns the lower
-    one. The gate lane lies between the diffusion and the lower lane, or the
-    upper lane when mirrored. Returns the drawing, its lanes and the width
-    that the device needs.
+    one, and the gate lane lies between the diffusion and the lower lane;
+    mirroring turns all of it upside down. Returns the drawing, its lanes and
+    the width that the device needs.
     """
     wf = finger_width(w, fingers)
     height = wf + 1.39
@@ -303,6 +303,8 @@ class Column:
                 stack = item if isinstance(item, list) else [item]
                 top, widest = y, 0.0
                 for dev in stack:
+                    # implant stripes span the column, so the row keeps one model
+                    assert dev[1] == model, f"{dev[0]} is not a {model}"
                     widest = max(widest, column.add(dev, top, mirror, x))
                     top += band_height(dev[2], dev[4]) + GAP
                 assert top - GAP <= y + height, f"bias stack too tall for {row}"
