@@ -9,20 +9,20 @@ import gdstk
 # stage devices, one band each, listed from the top rail down to the bottom rail
 # (name, model, w, l, fingers, upper net, gate net, lower net)
 STAGE = [
-    ("ptapout", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "tapb", "TAP"),
-    ("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "tapb", "TAPEN", "VDD"),
     ("prun", "pfet_01v8", 16.0, 0.15, 4, "VDD", "RUNB", "prail"),
     ("pstarve", "pfet_01v8_lvt", 13.2, 0.35, 4, "prail", "PBIAS", "pupper"),
+    ("ptapout", "pfet_01v8_hvt", 0.42, 0.15, 1, "TAP", "tapb", "VDD"),
+    ("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "TAPEN", "tapb"),
     ("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "tapb", "OUT", "VDD"),
     ("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "RESETB", "OUT"),
     ("pinv", "pfet_01v8_lvt", 2.52, 0.35, 2, "pupper", "IN", "OUT"),
     ("ninv", "nfet_01v8_lvt", 1.26, 0.15, 1, "OUT", "IN", "nlower"),
     ("nreset", "nfet_01v8", 0.42, 0.15, 1, "OUT", "RESET", "VSS"),
     ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid"),
+    ("ntapb", "nfet_01v8", 0.42, 0.15, 1, "tapmid", "TAPEN", "VSS"),
+    ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "VSS", "tapb", "TAP"),
     ("nstarve", "nfet_01v8", 6.0, 0.42, 2, "nlower", "NBIAS", "nrail"),
     ("nrun", "nfet_01v8_lvt", 6.0, 0.15, 2, "nrail", "ENABLE", "VSS"),
-    ("ntapb", "nfet_01v8", 0.42, 0.15, 1, "VSS", "TAPEN", "tapmid"),
-    ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "TAP", "tapb", "VSS"),
 ]
 
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
