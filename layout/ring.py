@@ -81,10 +81,10 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "hvtp": (78, 44),
 }
-LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 GRID = 0.005
 CONTACT = 0.17
@@ -145,6 +145,13 @@ def via1(d, x, y):
 def via2(d, x, y):
     d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     d.box("met3", x - 0.165, y - MET3 / 2, x + 0.165, y + MET3 / 2)
+
+
+def via3(d, x, y):
+    via2(d, x, y)
+    d.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    d.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.box("met4", x - 0.165, y - MET3 / 2, x + 0.165, y + MET3 / 2)
 
 
 # mos device
@@ -370,8 +377,8 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
     for net, generic, y0, y1, x0, x1 in lanes:
         if net in x_of:
             points.setdefault(net, []).append(((y0 + y1) / 2, "via"))
-    for net, y in extra:
-        points.setdefault(net, []).append((y, "via2"))
+    for net, y, *kind in extra:
+        points.setdefault(net, []).append((y, kind[0] if kind else "via2"))
     points.setdefault("VDD", []).append((rails[0], "via"))
     points.setdefault("VSS", []).append((rails[1], "via"))
     drawn = []
@@ -387,7 +394,7 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
         d.box("met2", x - TRACK_WIDTH / 2, min(ys) - 0.2,
               x + TRACK_WIDTH / 2, max(ys) + 0.2)
         for y, kind in marks:
-            (via1 if kind == "via" else via2)(d, x, y)
+            {"via": via1, "via2": via2, "via3": via3}[kind](d, x, y)
     return d, x_of
 
 
@@ -466,8 +473,8 @@ def ring():
     for k in range(STAGES):
         position, mirrored = slot(k)
         nets = stage_nets(k)
-        extra = [(nets("OUT"), wire_channel(k)),
-                 (nets("IN"), wire_channel((k - 1) % STAGES)),
+        extra = [(nets("OUT"), wire_channel(k), "via3"),
+                 (nets("IN"), wire_channel((k - 1) % STAGES), "via3"),
                  ("tapen", bus_y["tapen"])]
         if nets("RESETB") == "resetb":
             extra.append(("resetb", bus_y["resetb"]))
@@ -510,8 +517,8 @@ def ring():
             a -= extend
         assert clear(k, a, b), "no room to lengthen a node wire"
         y = wire_channel(k)
-        top.box("met3", a - 0.165, y - MET3 / 2, b + 0.165, y + MET3 / 2)
-        top.label("met3", f"N{k}", pins[k][0], y)
+        top.box("met4", a - 0.165, y - MET3 / 2, b + 0.165, y + MET3 / 2)
+        top.label("met4", f"N{k}", pins[k][0], y)
 
     # ends of the line
     identity = lambda net: net
