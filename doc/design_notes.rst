@@ -78,8 +78,9 @@ Node wiring five times the estimate
    every met1 lane spanned the whole stage and the node tracks ran beside the tap tracks and across the
    tap and reset bands between the inverters and the nwell edge. Lanes now reach only from their
    contacts to their track, an empty place keeps each node track from its neighbours, and the inverters
-   stand next to the nwell edge, so the input track spans two bands. That gives 7.85 fF per node
-   (``build/extracted/ring.spice``), with about 13 uW of ring power for each fF.
+   stand next to the nwell edge, so the input track spans two bands. The node wires run on met4, above
+   the met2 tracks that they cross. That gives 7.65 fF per node (``build/extracted/ring.spice``), with
+   about 13 uW of ring power for each fF.
 
 Nodes 8 to 13 heavier than nodes 0 to 6
    The reset line ran on met3 0.8 um from the lower node channel and added 0.7 fF to the nodes on it.

@@ -97,7 +97,7 @@ edge, and the inverters stand next to that edge so that each node's tracks stay 
 and drains reach horizontal met1 lanes. The lanes of the run gates and of the
 starving gates (PG, NG) run along the whole line, and the other nets of a stage join on its vertical
 met2 tracks. The fifteen stages stand in one line in the order 0, 14, 1, 13, 2, 12, ... 7, with the
-returning stages 8 to 14 mirrored, so every node runs on met3 from its stage over one neighbour to the
+returning stages 8 to 14 mirrored, so every node runs on met4 from its stage over one neighbour to the
 next stage, N14 back to stage 0 included. Every node wire is drawn to the same length, and the two
 shortest ones (N7 and N14, at the ends of the line) get a stub to reach it.
 
@@ -110,7 +110,8 @@ stand in a column left of the line.
 | Figure | Value |
 |---|---|
 | Size | 100.6 x 44.6 um |
-| Wiring capacitance of each node, Magic, coupling included | 7.85 fF (N7 7.4 fF, N14 7.6 fF), against 3 fF estimated in the schematic |
+| Wiring capacitance of each node, Magic, coupling included | 7.65 fF (N7 7.2 fF, N14 7.4 fF), against 3 fF estimated in the schematic |
+| Wiring capacitance of each tap's inner and output nets | 8.1 fF and 6.8 fF |
 | DRC, KLayout deck and Magic's full rules | clean |
 | LVS, netgen through signoff | 229 devices and 28 ports match |
 
