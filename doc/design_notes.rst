@@ -85,7 +85,7 @@ Node wiring five times the estimate
 Nodes 8 to 13 heavier than nodes 0 to 6
    The reset line ran on met3 0.8 um from the lower node channel and added 0.7 fF to the nodes on it.
    The reset and reset-bar lines now sit at mirror heights about the nwell edge, and the nodes agree
-   within 0.5 %. N7 and N14, whose wires end at the ends of the line, are still 6 % and 3 % lighter.
+   within 0.5 %. N7 and N14, whose wires end at the ends of the line, are still 5 % and 3 % lighter.
 
 LVS against ideal capacitors
    signoff refuses a schematic with ideal elements, and ``spice/ring.spice`` holds its wire estimates as

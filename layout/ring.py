@@ -27,8 +27,8 @@ STAGE = [
 
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
 # must not overlap in height, and the empty places keep the node tracks apart
-STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["TAPEN"], ["tapb"], ["TAP"],
-                ["VDD", "VSS"], ["RESETB", "RESET", "tapmid"], ["pupper", "nlower"]]
+STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["TAPEN"], ["tapb"], ["VDD", "VSS"],
+                ["TAP"], ["RESETB", "RESET", "tapmid"], ["pupper", "nlower"]]
 
 # stage nets drawn as one met1 lane along the whole line
 LINE_NETS = {"RUNB", "ENABLE", "PBIAS", "NBIAS"}
