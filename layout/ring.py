@@ -96,7 +96,7 @@ TRACK_WIDTH = 0.3
 TRACK_MARGIN = 0.45
 BRIDGE = 1.6
 CHANNEL = 0.6
-MET3 = 0.34
+WIRE = 0.34
 
 
 def snap(value):
@@ -144,14 +144,14 @@ def via1(d, x, y):
 
 def via2(d, x, y):
     d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    d.box("met3", x - 0.165, y - MET3 / 2, x + 0.165, y + MET3 / 2)
+    d.box("met3", x - 0.165, y - WIRE / 2, x + 0.165, y + WIRE / 2)
 
 
 def via3(d, x, y):
     via2(d, x, y)
     d.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     d.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    d.box("met4", x - 0.165, y - MET3 / 2, x + 0.165, y + MET3 / 2)
+    d.box("met4", x - 0.165, y - WIRE / 2, x + 0.165, y + WIRE / 2)
 
 
 # mos device
@@ -454,8 +454,9 @@ def ring():
     tap_strip(top, "p", control_x, right, -0.71, False)
     top.box("nwell", control_x - 0.3, 0.0, right + 0.3, rail_top + 0.71)
 
-    # met3 rows: two node channels, five shared lines, two jumps; the reset
-    # lines sit at mirror heights so that both channels see the same
+    # met3 rows for five shared lines and two jumps, beside the met3 pads of
+    # the two met4 node channels; the reset lines sit at mirror heights so that
+    # both channels see the same
     bus_y = {"tapen": stage.lane_y("TAPEN")[0],
              "resetb": stage.lane_y("RESETB")[0],
              "reset": -stage.lane_y("RESETB")[0],
@@ -463,10 +464,10 @@ def ring():
              "NB": stage.lane_y("NBIAS")[0]}
     jump_y = {"runb": stage.lane_y("RUNB")[0],
               "enable": stage.lane_y("ENABLE")[0]}
-    rows = sorted(list(bus_y.values()) + list(jump_y.values())
-                  + [CHANNEL, -CHANNEL])
-    for a, b in zip(rows, rows[1:]):
-        assert b - a >= 2 * MET3, "met3 rows too close"
+    rows = sorted([(y, WIRE / 2) for y in list(bus_y.values()) + list(jump_y.values())]
+                  + [(CHANNEL, 0.25), (-CHANNEL, 0.25)])
+    for (a, half_a), (b, half_b) in zip(rows, rows[1:]):
+        assert b - a >= half_a + half_b + 0.3, "met3 rows too close"
 
     # stages
     pins = {}
@@ -517,7 +518,7 @@ def ring():
             a -= extend
         assert clear(k, a, b), "no room to lengthen a node wire"
         y = wire_channel(k)
-        top.box("met4", a - 0.165, y - MET3 / 2, b + 0.165, y + MET3 / 2)
+        top.box("met4", a - 0.165, y - WIRE / 2, b + 0.165, y + WIRE / 2)
         top.label("met4", f"N{k}", pins[k][0], y)
 
     # ends of the line
@@ -551,16 +552,16 @@ def ring():
     # shared lines, and jumps to the line's lanes
     for net, y in bus_y.items():
         stop = bias_x.get(net, line_right - 0.2)
-        top.box("met3", control_x + x_of[net] - 0.165, y - MET3 / 2,
-                stop + 0.165, y + MET3 / 2)
+        top.box("met3", control_x + x_of[net] - 0.165, y - WIRE / 2,
+                stop + 0.165, y + WIRE / 2)
     for net, y in jump_y.items():
         x = bridge_x - 0.35
         top.box("met1", x - 0.25, y - LANE / 2, 0.0, y + LANE / 2)
         top.box("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
         via1(top, x, y)
         via2(top, x, y)
-        top.box("met3", control_x + x_of[net] - 0.165, y - MET3 / 2,
-                x, y + MET3 / 2)
+        top.box("met3", control_x + x_of[net] - 0.165, y - WIRE / 2,
+                x, y + WIRE / 2)
 
     # port labels
     top.label("met1", "VDD", 0.5, rails[0])
