@@ -79,13 +79,14 @@ Node wiring five times the estimate
    tap and reset bands between the inverters and the nwell edge. Lanes now reach only from their
    contacts to their track, an empty place keeps each node track from its neighbours, and the inverters
    stand next to the nwell edge, so the input track spans two bands. The node wires run on met4, above
-   the met2 tracks that they cross. That gives 7.65 fF per node (``build/extracted/ring.spice``), with
-   about 13 uW of ring power for each fF.
+   the met2 tracks that they cross, and the tap gates that the node drives have their contact beside
+   the node track. That gives 7.35 fF per node (``build/extracted/ring.spice``), with about 13 uW of
+   ring power for each fF.
 
 Nodes 8 to 13 heavier than nodes 0 to 6
    The reset line ran on met3 0.8 um from the lower node channel and added 0.7 fF to the nodes on it.
    The reset and reset-bar lines now sit at mirror heights about the nwell edge, and the nodes agree
-   within 0.5 %. N7 and N14, whose wires end at the ends of the line, are still 5 % and 3 % lighter.
+   within 0.5 %. N7 and N14, whose wires end at the ends of the line, are still 6 % and 3 % lighter.
 
 LVS against ideal capacitors
    signoff refuses a schematic with ideal elements, and ``spice/ring.spice`` holds its wire estimates as

@@ -30,6 +30,9 @@ STAGE = [
 STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["TAPEN"], ["tapb"], ["VDD", "VSS"],
                 ["TAP"], ["RESETB", "RESET", "tapmid"], ["pupper", "nlower"]]
 
+# devices drawn with the gate contact on the right, nearer the node track
+GATE_RIGHT = {"ptapa", "ntapa"}
+
 # stage nets drawn as one met1 lane along the whole line
 LINE_NETS = {"RUNB", "ENABLE", "PBIAS", "NBIAS"}
 
@@ -285,6 +288,15 @@ class Column:
     def add(self, dev, y, mirror, x=0.0):
         name, model, w, l, fingers, upper, gate, lower = dev
         drawing, lanes, width = mos(model, w, l, fingers, mirror)
+        if name in GATE_RIGHT:
+            flipped = Drawing()
+            for layer, x0, y0, x1, y1 in drawing.shapes:
+                if x0 is not None:
+                    x0, x1 = width - x1, width - x0
+                flipped.shapes.append((layer, x0, y0, x1, y1))
+            drawing = flipped
+            lanes = {lane: (y0, y1, width - x1, width - x0)
+                     for lane, (y0, y1, x0, x1) in lanes.items()}
         self.width = max(self.width, width)
         self.band_y[name] = (y, mirror)
         self.bands.append((drawing, x, y))

@@ -110,8 +110,8 @@ stand in a column left of the line.
 | Figure | Value |
 |---|---|
 | Size | 100.6 x 44.6 um |
-| Wiring capacitance of each node, Magic, coupling included | 7.65 fF (N7 7.2 fF, N14 7.4 fF), against 3 fF estimated in the schematic |
-| Wiring capacitance of each tap's inner and output nets | 8.0 fF and 5.8 fF |
+| Wiring capacitance of each node, Magic, coupling included | 7.35 fF (N7 6.9 fF, N14 7.1 fF), against 3 fF estimated in the schematic |
+| Wiring capacitance of each tap's inner and output nets | 8.1 fF and 5.8 fF |
 | DRC, KLayout deck and Magic's full rules | clean |
 | LVS, netgen through signoff | 229 devices and 28 ports match |
 
