@@ -6,21 +6,22 @@ import sys
 
 import gdstk
 
-# stage devices, one band each, listed from the top rail down to the bottom rail
-# (name, model, w, l, fingers, upper net, gate net, lower net)
+# stage devices, listed from the top rail down to the bottom rail, a list
+# standing for devices side by side in one band, in the order of their gate
+# tracks; (name, model, w, l, fingers, upper net, gate net, lower net)
 STAGE = [
     ("prun", "pfet_01v8", 16.0, 0.15, 4, "VDD", "RUNB", "prail"),
     ("pstarve", "pfet_01v8_lvt", 13.2, 0.35, 4, "prail", "PBIAS", "pupper"),
-    ("ptapout", "pfet_01v8_hvt", 0.42, 0.15, 1, "TAP", "tapb", "VDD"),
-    ("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "TAPEN", "tapb"),
-    ("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "tapb", "OUT", "VDD"),
+    [("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "OUT", "tapb"),
+     ("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "TAPEN", "tapb"),
+     ("ptapout", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "tapb", "TAP")],
     ("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "RESETB", "OUT"),
     ("pinv", "pfet_01v8_lvt", 2.52, 0.35, 2, "pupper", "IN", "OUT"),
     ("ninv", "nfet_01v8_lvt", 1.26, 0.15, 1, "OUT", "IN", "nlower"),
     ("nreset", "nfet_01v8", 0.42, 0.15, 1, "OUT", "RESET", "VSS"),
     ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid"),
-    ("ntapb", "nfet_01v8", 0.42, 0.15, 1, "tapmid", "TAPEN", "VSS"),
-    ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "VSS", "tapb", "TAP"),
+    [("ntapb", "nfet_01v8", 0.42, 0.15, 1, "tapmid", "TAPEN", "VSS"),
+     ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "TAP", "tapb", "VSS")],
     ("nstarve", "nfet_01v8", 6.0, 0.42, 2, "nlower", "NBIAS", "nrail"),
     ("nrun", "nfet_01v8_lvt", 6.0, 0.15, 2, "nrail", "ENABLE", "VSS"),
 ]
@@ -28,7 +29,7 @@ STAGE = [
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
 # must not overlap in height, and the empty places keep the node tracks apart
 STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["TAPEN"], ["tapb"], ["VDD", "VSS"],
-                ["TAP"], ["RESETB", "RESET", "tapmid"], ["pupper", "nlower"]]
+                ["TAP"], ["RESETB", "RESET"], ["pupper", "nlower"]]
 
 # devices drawn with the gate contact on the right, nearer the node track
 GATE_RIGHT = {"ptapa", "ntapa"}
@@ -98,6 +99,7 @@ TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 TRACK_MARGIN = 0.45
 BRIDGE = 1.6
+ROW_GAP = 0.3
 CHANNEL = 0.6
 WIRE = 0.34
 
@@ -164,6 +166,11 @@ def finger_width(w, fingers):
     if abs(width * fingers - w) > 0.005 * w:
         raise ValueError(f"w={w} does not split into {fingers} fingers")
     return width
+
+
+def device_width(dev):
+    name, model, w, l, fingers = dev[:5]
+    return DEVICE_X + fingers * (l + 2 * 0.06 + CONTACT) + 0.29 + 0.3
 
 
 def band_height(w, fingers):
@@ -265,25 +272,47 @@ class Column:
     down from it, each with its gate lane toward y=0.
     """
 
-    def __init__(self, devices):
+    def __init__(self, devices, tracks=()):
+        self.track_x = {net: TRACK_MARGIN + index * TRACK_PITCH
+                        for index, group in enumerate(tracks) for net in group}
         self.bands = []
         self.lanes = []
         self.band_y = {}
         self.width = 0.0
+        rows = [row if isinstance(row, list) else [row] for row in devices]
         y = 0.65 + GAP
-        for dev in reversed([d for d in devices if d[1].startswith("pfet")]):
-            self.add(dev, y, False)
-            y += band_height(dev[2], dev[4]) + GAP
+        for row in reversed([r for r in rows if r[0][1].startswith("pfet")]):
+            y += self.add_row(row, y, False) + GAP
         self.p_top = y - GAP
         y = -0.65 - GAP
-        for dev in [d for d in devices if d[1].startswith("nfet")]:
-            y -= band_height(dev[2], dev[4])
-            self.add(dev, y, True)
-            y -= GAP
+        for row in [r for r in rows if r[0][1].startswith("nfet")]:
+            height = max(band_height(dev[2], dev[4]) for dev in row)
+            self.add_row(row, y - height, True)
+            y -= height + GAP
         self.n_bottom = y + GAP
         self.lanes.append(("VDD", 0.36, 0.65, None, None))
         self.lanes.append(("VSS", -0.65, -0.36, None, None))
         self.lanes.sort(key=lambda lane: lane[1])
+
+    def add_row(self, row, y, mirror):
+        """Devices side by side in one band; returns the band's height.
+
+        A device beside others starts where its gate contact comes to lie
+        beside its gate track, or right of its neighbour if that is farther.
+        """
+        x = 0.0
+        for dev in row:
+            # implant stripes span the column, so a band keeps one model
+            assert dev[1] == row[0][1], f"{dev[0]} is not a {row[0][1]}"
+            if len(row) > 1 and dev[6] in self.track_x:
+                track = self.track_x[dev[6]]
+                if dev[0] in GATE_RIGHT:
+                    x = max(x, track + 0.3 - device_width(dev))
+                else:
+                    x = max(x, track - 0.5)
+            x += self.add(dev, y, mirror, x) + ROW_GAP
+        self.width = max(self.width, x - ROW_GAP)
+        return max(band_height(dev[2], dev[4]) for dev in row)
 
     def add(self, dev, y, mirror, x=0.0):
         name, model, w, l, fingers, upper, gate, lower = dev
@@ -309,7 +338,7 @@ class Column:
     def end(cls, stage, side):
         """One end of the line, at the heights of the stage's bands."""
         column = cls([])
-        rows = {dev[0]: dev for dev in STAGE}
+        rows = {dev[0]: dev for dev in STAGE if isinstance(dev, tuple)}
         for row, *ends in BIAS:
             y, mirror = stage.band_y[row]
             name, model, w, l, fingers = rows[row][:5]
@@ -367,9 +396,12 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
             x0 = min(x0, x_of[net] - 0.16)
             x1 = max(x1, x_of[net] + 0.16)
         lanes.append([net, generic, y0, y1, x0, x1])
+    # lanes of one net in neighbouring bands merge into one piece of metal
+    pairs = [(a, b) for a in lanes for b in lanes
+             if a[0] == b[0] and 0 < b[2] - a[3] < 0.2]
     for _ in range(2):
-        for a, b in zip(lanes, lanes[1:]):
-            if a[0] == b[0] and 0 < b[2] - a[3] < 0.2 and a[0] not in x_of:
+        for a, b in pairs:
+            if a[0] not in x_of:
                 a[4] = b[4] = min(a[4], b[4])
                 a[5] = b[5] = max(a[5], b[5])
     for net, generic, y0, y1, x0, x1 in lanes:
@@ -377,10 +409,9 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
     pieces = {}
     for net, generic, *rest in lanes:
         pieces[net] = pieces.get(net, 0) + 1
-    for a, b in zip(lanes, lanes[1:]):
-        if a[0] == b[0] and 0 < b[2] - a[3] < 0.2:
-            d.box("met1", max(a[4], b[4]), a[3], min(a[5], b[5]), b[2])
-            pieces[a[0]] -= 1
+    for a, b in pairs:
+        d.box("met1", max(a[4], b[4]), a[3], min(a[5], b[5]), b[2])
+        pieces[a[0]] -= 1
     for net, count in pieces.items():
         if count > 1 and net not in x_of:
             raise ValueError(f"{net} lies on {count} separate lanes and needs a track")
@@ -437,7 +468,7 @@ def wire_channel(k):
 
 def ring():
     top = Drawing()
-    stage = Column(STAGE)
+    stage = Column(STAGE, STAGE_TRACKS)
     control = Column(CONTROL)
     pitch = ceil_to(max(stage.width,
                         2 * TRACK_MARGIN + (len(STAGE_TRACKS) - 1) * TRACK_PITCH),
