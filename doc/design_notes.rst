@@ -80,8 +80,14 @@ Node wiring five times the estimate
    contacts to their track, an empty place keeps each node track from its neighbours, and the inverters
    stand next to the nwell edge, so the input track spans two bands. The node wires run on met4, above
    the met2 tracks that they cross, and the tap gates that the node drives have their contact beside
-   the node track. That gives 7.35 fF per node (``build/extracted/ring.spice``), with about 13 uW of
+   the node track. That gives 7.4 fF per node (``build/extracted/ring.spice``), with about 13 uW of
    ring power for each fF.
+
+Tap nets on tracks across the whole stage
+   Every tap gate switches in every period while the count enable is high, and its inner and output
+   nets ran on met2 tracks from the top of the stage to the bottom, with 10.4 and 10.8 fF of wiring.
+   The tap gates stand next to the reset devices, the inner and output tracks have quiet neighbours,
+   and the tap gate's pMOS devices share one band, which gives 6.7 and 3.5 fF.
 
 Nodes 8 to 13 heavier than nodes 0 to 6
    The reset line ran on met3 0.8 um from the lower node channel and added 0.7 fF to the nodes on it.

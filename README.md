@@ -93,8 +93,8 @@ periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266
 `layout/ring.py` draws the ring with gdstk from tables of devices at the top of the script, so a change
 of the schematic is a change of a table row. A stage is a column of bands, one device to a band, with the
 pMOS devices above the lower edge of the nwell and the nMOS devices below it, every gate toward that
-edge, and the inverters stand next to that edge so that each node's tracks stay short. Sources, gates
-and drains reach horizontal met1 lanes. The lanes of the run gates and of the
+edge, and the inverters stand next to that edge so that each node's tracks stay short. The tap gate's
+pMOS devices share one band, side by side. Sources, gates and drains reach horizontal met1 lanes. The lanes of the run gates and of the
 starving gates (PG, NG) run along the whole line, and the other nets of a stage join on its vertical
 met2 tracks. The fifteen stages stand in one line in the order 0, 14, 1, 13, 2, 12, ... 7, with the
 returning stages 8 to 14 mirrored, so every node runs on met4 from its stage over one neighbour to the
@@ -109,9 +109,9 @@ stand in a column left of the line.
 
 | Figure | Value |
 |---|---|
-| Size | 100.6 x 44.6 um |
-| Wiring capacitance of each node, Magic, coupling included | 7.35 fF (N7 6.9 fF, N14 7.1 fF), against 3 fF estimated in the schematic |
-| Wiring capacitance of each tap's inner and output nets | 8.1 fF and 5.8 fF |
+| Size | 105.1 x 44.3 um |
+| Wiring capacitance of each node, Magic, coupling included | 7.4 fF (N7 7.0 fF, N14 7.2 fF), against 3 fF estimated in the schematic |
+| Wiring capacitance of each tap's inner and output nets | 6.7 fF and 3.5 fF |
 | DRC, KLayout deck and Magic's full rules | clean |
 | LVS, netgen through signoff | 229 devices and 28 ports match |
 
