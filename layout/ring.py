@@ -37,24 +37,25 @@ GATE_RIGHT = {"ptapa", "ntapa"}
 # stage nets drawn as one met1 lane along the whole line
 LINE_NETS = {"RUNB", "ENABLE", "PBIAS", "NBIAS"}
 
-# shared devices, in a column left of the line
+# shared devices, in a column left of the line, the same order rules as STAGE;
+# side by side, the left device's tracks must lie left of the right device
 CONTROL = [
-    ("pclamp", "pfet_01v8", 1.0, 0.15, 1, "VDD", "pdb", "PB"),
-    ("ppd", "pfet_01v8_hvt", 0.84, 0.15, 1, "pdb", "PD", "VDD"),
+    [("pclamp", "pfet_01v8", 1.0, 0.15, 1, "PB", "pdb", "VDD"),
+     ("preset", "pfet_01v8", 0.84, 0.15, 1, "reset", "resetb", "VDD")],
+    [("ppd", "pfet_01v8_hvt", 0.84, 0.15, 1, "pdb", "PD", "VDD"),
+     ("pcenb", "pfet_01v8_hvt", 0.84, 0.15, 1, "cenb", "CEN", "VDD")],
     ("prunb", "pfet_01v8", 4.0, 0.15, 2, "VDD", "RUN", "runb"),
-    ("penable", "pfet_01v8_hvt", 3.0, 0.15, 2, "enable", "runb", "VDD"),
-    ("pcenb", "pfet_01v8_hvt", 0.84, 0.15, 1, "VDD", "CEN", "cenb"),
+    [("penable", "pfet_01v8_hvt", 3.0, 0.15, 2, "enable", "runb", "VDD"),
+     ("presetb", "pfet_01v8_hvt", 0.84, 0.15, 1, "resetb", "RST", "VDD")],
     ("ptapen", "pfet_01v8_hvt", 2.0, 0.15, 1, "tapen", "cenb", "VDD"),
-    ("presetb", "pfet_01v8_hvt", 0.84, 0.15, 1, "VDD", "RST", "resetb"),
-    ("preset", "pfet_01v8", 0.84, 0.15, 1, "reset", "resetb", "VDD"),
-    ("nreset", "nfet_01v8", 0.42, 0.15, 1, "VSS", "resetb", "reset"),
-    ("nresetb", "nfet_01v8", 0.42, 0.15, 1, "resetb", "RST", "VSS"),
-    ("ntapen", "nfet_01v8", 1.0, 0.15, 1, "VSS", "cenb", "tapen"),
-    ("ncenb", "nfet_01v8", 0.42, 0.15, 1, "cenb", "CEN", "VSS"),
-    ("nenable", "nfet_01v8", 1.5, 0.15, 1, "VSS", "runb", "enable"),
+    [("npd", "nfet_01v8", 0.42, 0.15, 1, "pdb", "PD", "VSS"),
+     ("ncenb", "nfet_01v8", 0.42, 0.15, 1, "cenb", "CEN", "VSS")],
+    [("nclamp", "nfet_01v8", 1.0, 0.15, 1, "NB", "PD", "VSS"),
+     ("nresetb", "nfet_01v8", 0.42, 0.15, 1, "resetb", "RST", "VSS")],
+    [("nenable", "nfet_01v8", 1.5, 0.15, 1, "enable", "runb", "VSS"),
+     ("nreset", "nfet_01v8", 0.42, 0.15, 1, "reset", "resetb", "VSS")],
+    ("ntapen", "nfet_01v8", 1.0, 0.15, 1, "tapen", "cenb", "VSS"),
     ("nrunb", "nfet_01v8", 2.0, 0.15, 1, "runb", "RUN", "VSS"),
-    ("npd", "nfet_01v8", 0.42, 0.15, 1, "VSS", "PD", "pdb"),
-    ("nclamp", "nfet_01v8", 1.0, 0.15, 1, "NB", "PD", "VSS"),
 ]
 
 # bias diodes at the two ends of the starving rows: (row, left end, right end),
@@ -469,7 +470,7 @@ def wire_channel(k):
 def ring():
     top = Drawing()
     stage = Column(STAGE, STAGE_TRACKS)
-    control = Column(CONTROL)
+    control = Column(CONTROL, CONTROL_TRACKS)
     pitch = ceil_to(max(stage.width,
                         2 * TRACK_MARGIN + (len(STAGE_TRACKS) - 1) * TRACK_PITCH),
                     0.1)
