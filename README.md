@@ -109,7 +109,7 @@ stand in a column left of the line.
 
 | Figure | Value |
 |---|---|
-| Size | 105.1 x 44.3 um |
+| Size | 105.3 x 37.6 um |
 | Wiring capacitance of each node, Magic, coupling included | 7.4 fF (N7 7.0 fF, N14 7.2 fF), against 3 fF estimated in the schematic |
 | Wiring capacitance of each tap's inner and output nets | 6.7 fF and 3.5 fF |
 | DRC, KLayout deck and Magic's full rules | clean |
