@@ -91,21 +91,22 @@ periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266
 ## Ring layout
 
 `layout/ring.py` draws the ring with gdstk from tables of devices at the top of the script, so a change
-of the schematic is a change of a table row. A stage is a column of bands, one device to a band, with the
-pMOS devices above the lower edge of the nwell and the nMOS devices below it, every gate toward that
-edge, and the inverters stand next to that edge so that each node's tracks stay short. The tap gate's
-pMOS devices share one band, side by side. Sources, gates and drains reach horizontal met1 lanes. The lanes of the run gates and of the
-starving gates (PG, NG) run along the whole line, and the other nets of a stage join on its vertical
-met2 tracks. The fifteen stages stand in one line in the order 0, 14, 1, 13, 2, 12, ... 7, with the
-returning stages 8 to 14 mirrored, so every node runs on met4 from its stage over one neighbour to the
-next stage, N14 back to stage 0 included. Every node wire is drawn to the same length, and the two
-shortest ones (N7 and N14, at the ends of the line) get a stub to reach it.
+of the schematic is a change of a table row. A stage is a column of bands, mostly one device to a band,
+with the pMOS devices above the lower edge of the nwell and the nMOS devices below it, every gate toward
+that edge. The inverters stand next to that edge so that each node's tracks stay short, and the tap
+gate's pMOS devices share one band, as do its two nMOS devices at the rail. Sources, gates and drains
+reach horizontal met1 lanes. The lanes of the run gates and of the starving gates (PG, NG) run along the
+whole line, and the other nets of a stage join on its vertical met2 tracks. The fifteen stages stand in
+one line in the order 0, 14, 1, 13, 2, 12, ... 7, with the returning stages 8 to 14 mirrored, so every
+node runs on met4 from its stage over one neighbour to the next stage, N14 back to stage 0 included.
+Every node wire is drawn to the same length, and the two shortest ones (N7 and N14, at the ends of the
+line) get a stub to reach it.
 
 The bias diodes stand at both ends of the starving rows, each with a dummy finger of the starving
 device outside it. The pMOS diode is split in halves, one at each end, so that its centre is the line's
 centre. The nMOS diode and its mirror are single 0.5 um units, which can't be split, so they stand
-stacked as a matched pair at the left end. The devices that the stages share (run, tap-enable and reset drivers, power-down clamps)
-stand in a column left of the line.
+stacked as a matched pair at the left end. The devices that the stages share (run, tap-enable and reset
+drivers, power-down clamps) stand in pairs in a column left of the line.
 
 | Figure | Value |
 |---|---|
