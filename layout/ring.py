@@ -10,32 +10,39 @@ import gdstk
 # standing for devices side by side in one band, in the order of their gate
 # tracks; (name, model, w, l, fingers, upper net, gate net, lower net)
 STAGE = [
+    ("pkeep", "pfet_01v8_hvt", 0.42, 1.0, 1, "VDD", "KEEPB", "prail"),
     ("prun", "pfet_01v8", 16.0, 0.15, 4, "VDD", "RUNB", "prail"),
     ("pstarve", "pfet_01v8_lvt", 13.2, 0.35, 4, "prail", "PBIAS", "pupper"),
     [("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "OUT", "tapb"),
      ("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "TAPEN", "tapb"),
      ("ptapout", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "tapb", "TAP")],
     ("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "RESETB", "OUT"),
-    ("pinv", "pfet_01v8_lvt", 2.52, 0.35, 2, "pupper", "IN", "OUT"),
-    ("ninv", "nfet_01v8_lvt", 1.26, 0.15, 1, "OUT", "IN", "nlower"),
+    ("pinv", "pfet_01v8", 3.78, 0.15, 2, "pupper", "IN", "OUT"),
+    ("ninv", "nfet_01v8_lvt", 1.89, 0.15, 2, "OUT", "IN", "nlower"),
     ("nreset", "nfet_01v8", 0.42, 0.15, 1, "OUT", "RESET", "VSS"),
     ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid"),
     [("ntapb", "nfet_01v8", 0.42, 0.15, 1, "tapmid", "TAPEN", "VSS"),
      ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "TAP", "tapb", "VSS")],
     ("nstarve", "nfet_01v8", 6.0, 0.42, 2, "nlower", "NBIAS", "nrail"),
     ("nrun", "nfet_01v8_lvt", 6.0, 0.15, 2, "nrail", "ENABLE", "VSS"),
+    ("nkeep", "nfet_01v8", 0.42, 1.0, 1, "VSS", "KEEP", "nrail"),
 ]
 
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
 # must not overlap in height, and the empty places keep the node tracks apart
 STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["TAPEN"], ["tapb"], ["VDD", "VSS"],
-                ["TAP"], ["RESETB", "RESET"], ["pupper", "nlower"]]
+                ["TAP"], ["RESETB", "RESET"],
+                ["prail", "pupper", "nlower", "nrail"]]
 
 # devices drawn with the gate contact on the right, nearer the node track
 GATE_RIGHT = {"ptapa", "ntapa"}
 
 # stage nets drawn as one met1 lane along the whole line
-LINE_NETS = {"RUNB", "ENABLE", "PBIAS", "NBIAS"}
+LINE_NETS = {"KEEPB", "RUNB", "ENABLE", "KEEP", "PBIAS", "NBIAS"}
+
+# Stage 1 holds its pMOS keeper off. Its gate is tied to VDD in li, below
+# the keeper line, which passes on without a contact.
+TIED = {1: {"pkeep"}}
 
 # shared devices, in a column left of the line, the same order rules as STAGE;
 # side by side, the left device's tracks must lie left of the right device
@@ -43,42 +50,51 @@ CONTROL = [
     [("pclamp", "pfet_01v8", 1.0, 0.15, 1, "PB", "pdb", "VDD"),
      ("preset", "pfet_01v8", 0.84, 0.15, 1, "reset", "resetb", "VDD")],
     [("ppd", "pfet_01v8_hvt", 0.84, 0.15, 1, "pdb", "PD", "VDD"),
-     ("pcenb", "pfet_01v8_hvt", 0.84, 0.15, 1, "cenb", "CEN", "VDD")],
+     ("pcenb", "pfet_01v8_hvt", 0.84, 0.15, 1, "cenb", "CEN", "VDD"),
+     ("pkeep", "pfet_01v8_hvt", 0.84, 0.15, 1, "keep", "keepb", "VDD")],
     ("prunb", "pfet_01v8", 4.0, 0.15, 2, "VDD", "RUN", "runb"),
     [("penable", "pfet_01v8_hvt", 3.0, 0.15, 2, "enable", "runb", "VDD"),
      ("presetb", "pfet_01v8_hvt", 0.84, 0.15, 1, "resetb", "RST", "VDD")],
     ("ptapen", "pfet_01v8_hvt", 2.0, 0.15, 1, "tapen", "cenb", "VDD"),
+    [("pkeepb_pd", "pfet_01v8_hvt", 0.84, 0.15, 1, "keepb", "pdb", "VDD"),
+     ("pkeepb", "pfet_01v8_hvt", 0.84, 0.15, 1, "keepb", "RST", "VDD")],
     [("npd", "nfet_01v8", 0.42, 0.15, 1, "pdb", "PD", "VSS"),
-     ("ncenb", "nfet_01v8", 0.42, 0.15, 1, "cenb", "CEN", "VSS")],
+     ("ncenb", "nfet_01v8", 0.42, 0.15, 1, "cenb", "CEN", "VSS"),
+     ("nkeep", "nfet_01v8", 0.42, 0.15, 1, "keep", "keepb", "VSS")],
     [("nclamp", "nfet_01v8", 1.0, 0.15, 1, "NB", "PD", "VSS"),
      ("nresetb", "nfet_01v8", 0.42, 0.15, 1, "resetb", "RST", "VSS")],
     [("nenable", "nfet_01v8", 1.5, 0.15, 1, "enable", "runb", "VSS"),
      ("nreset", "nfet_01v8", 0.42, 0.15, 1, "reset", "resetb", "VSS")],
     ("ntapen", "nfet_01v8", 1.0, 0.15, 1, "tapen", "cenb", "VSS"),
     ("nrunb", "nfet_01v8", 2.0, 0.15, 1, "runb", "RUN", "VSS"),
+    # the two keep-bar pull-downs in adjacent bands share their middle lane
+    ("nkeepb", "nfet_01v8", 0.84, 0.15, 1, "keepb", "RST", "keepmid"),
+    ("nkeepb_pd", "nfet_01v8", 0.84, 0.15, 1, "keepmid", "pdb", "VSS"),
 ]
-
-# bias diodes at the two ends of the starving rows: (row, left end, right end),
-# listed from the outside in, a list standing for devices stacked in the row's
-# height; each end also gets a dummy finger of the row's device outside them.
-# The p diode is split in halves so that its centre is the line's centre. The
-# n diode and its mirror are single 0.5 um units, too narrow to split, so they
-# stand together as a matched pair at one end.
-BIAS = [
-    ("pstarve",
-     [("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")],
-     [("pbias", "pfet_01v8_lvt", 0.55, 0.35, 1, "VDD", "PB", "PB")]),
-    ("nstarve",
-     [[("nbias", "nfet_01v8", 0.5, 0.42, 1, "NB", "NB", "VSS"),
-       ("nmirror", "nfet_01v8", 0.5, 0.42, 1, "PB", "NB", "VSS")]],
-     []),
-]
-BIAS_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"]]
 
 CONTROL_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"], ["PD"], ["pdb"], ["RUN"],
                   ["runb"], ["enable"], ["CEN"], ["cenb"], ["tapen"], ["RST"],
-                  ["resetb"], ["reset"]]
+                  ["resetb"], ["reset"], ["keepb"], ["keep"]]
 CONTROL_PORTS = ["PB", "NB", "PD", "RUN", "CEN", "RST"]
+
+# bias diodes, each a set of columns of UNITS devices in series, one column to
+# a band in the end columns, listed from the nwell edge outward as (name,
+# drain, gate, source) for the left and the right end. The n diode's columns
+# and its mirror's alternate in common-centroid order, and the p diode's are
+# split between the two ends so that its centre is the line's centre.
+UNITS = 4
+NUNIT = ("nfet_01v8", 0.5, 0.42)
+PUNIT = ("pfet_01v8_lvt", 1.1, 0.35)
+NCOLUMNS = (
+    [(f"n{name}", drain, "NB", "VSS")
+     for name, drain in [("bias0", "NB"), ("mirror0", "PB"), ("mirror1", "PB"),
+                         ("bias1", "NB"), ("bias2", "NB"), ("mirror2", "PB"),
+                         ("mirror3", "PB"), ("bias3", "NB")]],
+    [])
+PCOLUMNS = ([("pbias0", "PB", "PB", "VDD"), ("pbias1", "PB", "PB", "VDD")],
+            [("pbias2", "PB", "PB", "VDD"), ("pbias3", "PB", "PB", "VDD")])
+# the last place takes the via stacks of the line nets' jumps
+BIAS_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"], []]
 
 STAGES = 15
 
@@ -103,6 +119,7 @@ BRIDGE = 1.6
 ROW_GAP = 0.3
 CHANNEL = 0.6
 WIRE = 0.34
+SERIES_GAP = 0.21
 
 
 def snap(value):
@@ -128,13 +145,14 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, x, y))
 
-    def place(self, other, dx=0.0, dy=0.0, width=None, mirror=False):
+    def place(self, other, dx=0.0, dy=0.0, width=None, mirror=False, span=None):
+        """Boxes across the column reach span, or the whole width."""
         for layer, x0, y0, x1, y1 in other.shapes:
             if x0 is None and width is None:
                 self.shapes.append((layer, None, y0 + dy, None, y1 + dy))
                 continue
             if x0 is None:
-                x0, x1 = 0.0, width
+                x0, x1 = 0.0, width if span is None else span
             if mirror:
                 x0, x1 = width - x1, width - x0
             self.shapes.append((layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy))
@@ -178,17 +196,21 @@ def band_height(w, fingers):
     return finger_width(w, fingers) + 1.39
 
 
-def mos(model, w, l, fingers, mirror):
+def mos(model, w, l, fingers, mirror, series=1, tie=None):
     """One device band with its bottom at y=0.
 
     Even diffusion columns reach the upper lane and odd columns the lower
     one, and the gate lane lies between the diffusion and the lower lane;
-    mirroring turns all of it upside down. Returns the drawing, its lanes and
-    the width that the device needs.
+    mirroring turns all of it upside down. Each finger is series gates on
+    one diffusion. tie="gate" ties the gate to the first column in li and
+    leaves its contact off the gate lane; tie="all" ties every column and
+    the gate to the upper lane, for a dummy. Returns the drawing, its lanes
+    and the width that the device needs.
     """
     wf = finger_width(w, fingers)
     height = wf + 1.39
-    pitch = l + 2 * 0.06 + CONTACT
+    gates = series * l + (series - 1) * SERIES_GAP
+    pitch = gates + 2 * 0.06 + CONTACT
     d = Drawing()
     x0, y0 = DEVICE_X, 0.9
     right = x0 + fingers * pitch + 0.29
@@ -202,23 +224,28 @@ def mos(model, w, l, fingers, mirror):
         for i in range(count):
             cy = first + i * 2 * CONTACT
             d.box("licon", cx, cy, cx + CONTACT, cy + CONTACT)
-        if column % 2 == 0:
-            d.box("li", cx, first - 0.08, cx + CONTACT, height - 0.06)
+        if column % 2 == 0 or tie == "all":
+            bottom = 0.41 if tie and column == 0 else first - 0.08
+            d.box("li", cx, bottom, cx + CONTACT, height - 0.06)
             d.box("mcon", cx, height - 0.23, cx + CONTACT, height - 0.06)
         else:
             d.box("li", cx, 0.06, cx + CONTACT, first + stack + 0.08)
             d.box("mcon", cx, 0.06, cx + CONTACT, 0.23)
     for finger in range(fingers):
-        gx = x0 + 0.29 + finger * pitch
-        d.box("poly", gx, 0.42, gx + l, y0 + wf + 0.13)
+        for unit in range(series):
+            gx = x0 + 0.29 + finger * pitch + unit * (l + SERIES_GAP)
+            d.box("poly", gx, 0.42, gx + l, y0 + wf + 0.13)
 
     # gate bar and contact
-    last_gate = x0 + 0.29 + (fingers - 1) * pitch + l
+    last_gate = x0 + 0.29 + (fingers - 1) * pitch + gates
     d.box("poly", x0 - 0.47, 0.42, last_gate, 0.75)
     d.box("licon", x0 - 0.42, 0.50, x0 - 0.25, 0.67)
     d.box("npc", 0.0, 0.40, x0 - 0.15, 0.77)
     d.box("li", x0 - 0.42, 0.41, x0 - 0.25, 0.76)
-    d.box("mcon", x0 - 0.42, 0.50, x0 - 0.25, 0.67)
+    if tie:
+        d.box("li", x0 - 0.42, 0.41, x0 + 0.06 + CONTACT, 0.76)
+    else:
+        d.box("mcon", x0 - 0.42, 0.50, x0 - 0.25, 0.67)
 
     # implants across the column
     d.box("psdm" if model.startswith("pfet") else "nsdm",
@@ -228,22 +255,22 @@ def mos(model, w, l, fingers, mirror):
     if model.endswith("hvt"):
         d.box("hvtp", None, y0 - 0.18, None, y0 + wf + 0.18)
 
+    end = x0 + 0.06 + fingers * pitch + CONTACT + 0.06
     even = x0 + 0.06 + (fingers // 2 * 2) * pitch
     odd = x0 + 0.06 + ((fingers - 1) // 2 * 2 + 1) * pitch
-    spans = {"upper": (x0, even + CONTACT + 0.06),
-             "lower": (x0 + pitch, odd + CONTACT + 0.06),
-             "gate": (x0 - 0.48, x0 - 0.19)}
-    gate = (0.44, 0.73)
+    lanes = {"upper": (height - LANE, height, x0, even + CONTACT + 0.06),
+             "gate": (0.44, 0.73, x0 - 0.48, x0 - 0.19),
+             "lower": (0.0, LANE, x0 + pitch, odd + CONTACT + 0.06)}
+    if tie == "all":
+        lanes = {"upper": (height - LANE, height, x0, end)}
     if mirror:
         flipped = Drawing()
         for layer, a, b, c, e in d.shapes:
             flipped.shapes.append((layer, a, height - e, c, height - b))
         d = flipped
-        gate = (height - 0.73, height - 0.44)
-        spans["upper"], spans["lower"] = spans["lower"], spans["upper"]
-    lanes = {"upper": (height - LANE, height) + spans["upper"],
-             "gate": gate + spans["gate"],
-             "lower": (0.0, LANE) + spans["lower"]}
+        swap = {"upper": "lower", "lower": "upper"}
+        lanes = {swap.get(lane, lane): (height - top, height - bottom, a, b)
+                 for lane, (bottom, top, a, b) in lanes.items()}
     return d, lanes, right + 0.3
 
 
@@ -273,9 +300,10 @@ class Column:
     down from it, each with its gate lane toward y=0.
     """
 
-    def __init__(self, devices, tracks=()):
+    def __init__(self, devices, tracks=(), tied=()):
         self.track_x = {net: TRACK_MARGIN + index * TRACK_PITCH
                         for index, group in enumerate(tracks) for net in group}
+        self.tied = set(tied)
         self.bands = []
         self.lanes = []
         self.band_y = {}
@@ -315,9 +343,11 @@ class Column:
         self.width = max(self.width, x - ROW_GAP)
         return max(band_height(dev[2], dev[4]) for dev in row)
 
-    def add(self, dev, y, mirror, x=0.0):
+    def add(self, dev, y, mirror, x=0.0, series=1, tie=None):
         name, model, w, l, fingers, upper, gate, lower = dev
-        drawing, lanes, width = mos(model, w, l, fingers, mirror)
+        if name in self.tied:
+            tie = "gate"
+        drawing, lanes, width = mos(model, w, l, fingers, mirror, series, tie)
         if name in GATE_RIGHT:
             flipped = Drawing()
             for layer, x0, y0, x1, y1 in drawing.shapes:
@@ -331,34 +361,35 @@ class Column:
         self.band_y[name] = (y, mirror)
         self.bands.append((drawing, x, y))
         for lane, net in (("upper", upper), ("gate", gate), ("lower", lower)):
-            y0, y1, x0, x1 = lanes[lane]
-            self.lanes.append((net, y + y0, y + y1, x0 + x, x1 + x))
+            if lane in lanes:
+                y0, y1, x0, x1 = lanes[lane]
+                self.lanes.append((net, y + y0, y + y1, x0 + x, x1 + x))
         return width
 
     @classmethod
-    def end(cls, stage, side):
-        """One end of the line, at the heights of the stage's bands."""
+    def end(cls, side):
+        """One end of the line: diode columns, one to a band, from the nwell
+        edge outward, each between two dummies tied to the rail."""
         column = cls([])
-        rows = {dev[0]: dev for dev in STAGE if isinstance(dev, tuple)}
-        for row, *ends in BIAS:
-            y, mirror = stage.band_y[row]
-            name, model, w, l, fingers = rows[row][:5]
-            rail = "VDD" if model.startswith("pfet") else "VSS"
-            dummy = (f"{row}_dummy", model, finger_width(w, fingers), l, 1,
-                     rail, rail, rail)
-            height = band_height(w, fingers)
-            x = 0.0
-            for item in [dummy] + ends[side]:
-                stack = item if isinstance(item, list) else [item]
-                top, widest = y, 0.0
-                for dev in stack:
-                    # implant stripes span the column, so the row keeps one model
-                    assert dev[1] == model, f"{dev[0]} is not a {model}"
-                    widest = max(widest, column.add(dev, top, mirror, x))
-                    top += band_height(dev[2], dev[4]) + GAP
-                assert top - GAP <= y + height, f"bias stack too tall for {row}"
-                x += widest
-            column.width = max(column.width, x)
+        for model, w, l, columns, up in ((*PUNIT, PCOLUMNS[side], True),
+                                         (*NUNIT, NCOLUMNS[side], False)):
+            rail = "VDD" if up else "VSS"
+            dummy = ("dummy", model, w, l, 1, rail, rail, rail)
+            height = band_height(w, 1)
+            y = 0.65 + GAP if up else -0.65 - GAP - height
+            for name, drain, gate, source in columns:
+                # the source takes the lane that the dummies are tied to
+                unit = (name, model, w, l, 1) + (
+                    (source, gate, drain) if up else (drain, gate, source))
+                x = column.add(dummy, y, not up, 0.0, tie="all")
+                x += column.add(unit, y, not up, x, series=UNITS)
+                x += column.add(dummy, y, not up, x, tie="all")
+                column.width = max(column.width, x)
+                y += height + GAP if up else -height - GAP
+            if up:
+                column.p_top = max(column.p_top, y - GAP)
+            else:
+                column.n_bottom = min(column.n_bottom, y + height + GAP)
         column.lanes.sort(key=lambda lane: lane[1])
         return column
 
@@ -450,7 +481,7 @@ def stage_nets(k):
         "TAPEN": "tapen", "RESET": "reset" if reset_low else "VSS",
         "RESETB": "VDD" if reset_low else "resetb",
         "TAP": {0: "CKA", 1: "CKB"}.get(k, f"tap{k}"),
-        "VDD": "VDD", "VSS": "VSS",
+        "KEEP": "keep", "KEEPB": "keepb", "VDD": "VDD", "VSS": "VSS",
     }
     return lambda net: names.get(net, f"x{k}_{net}")
 
@@ -470,6 +501,7 @@ def wire_channel(k):
 def ring():
     top = Drawing()
     stage = Column(STAGE, STAGE_TRACKS)
+    tied = {k: Column(STAGE, STAGE_TRACKS, devices) for k, devices in TIED.items()}
     control = Column(CONTROL, CONTROL_TRACKS)
     pitch = ceil_to(max(stage.width,
                         2 * TRACK_MARGIN + (len(STAGE_TRACKS) - 1) * TRACK_PITCH),
@@ -477,7 +509,7 @@ def ring():
     control_width = ceil_to(max(
         control.width,
         2 * TRACK_MARGIN + (len(CONTROL_TRACKS) - 1) * TRACK_PITCH), 0.1)
-    ends = [Column.end(stage, side) for side in (0, 1)]
+    ends = [Column.end(side) for side in (0, 1)]
     end_width = ceil_to(max(end.width for end in ends) + TRACK_MARGIN
                         + (len(BIAS_TRACKS) - 2) * TRACK_PITCH + 0.2, 0.1)
     end_tracks = [(TRACK_MARGIN, BIAS_TRACKS[0])] + [
@@ -498,7 +530,7 @@ def ring():
     tap_strip(top, "p", control_x, right, -0.71, False)
     top.box("nwell", control_x - 0.3, 0.0, right + 0.3, rail_top + 0.71)
 
-    # met3 rows for five shared lines and two jumps, beside the met3 pads of
+    # met3 rows for five shared lines and four jumps, beside the met3 pads of
     # the two met4 node channels; the reset lines sit at mirror heights so that
     # both channels see the same
     bus_y = {"tapen": stage.lane_y("TAPEN")[0],
@@ -506,8 +538,10 @@ def ring():
              "reset": -stage.lane_y("RESETB")[0],
              "PB": stage.lane_y("PBIAS")[0],
              "NB": stage.lane_y("NBIAS")[0]}
-    jump_y = {"runb": stage.lane_y("RUNB")[0],
-              "enable": stage.lane_y("ENABLE")[0]}
+    jump_y = {"keepb": stage.lane_y("KEEPB")[0],
+              "runb": stage.lane_y("RUNB")[0],
+              "enable": stage.lane_y("ENABLE")[0],
+              "keep": stage.lane_y("KEEP")[0]}
     rows = sorted([(y, WIRE / 2) for y in list(bus_y.values()) + list(jump_y.values())]
                   + [(CHANNEL, 0.25), (-CHANNEL, 0.25)])
     for (a, half_a), (b, half_b) in zip(rows, rows[1:]):
@@ -525,8 +559,8 @@ def ring():
             extra.append(("resetb", bus_y["resetb"]))
         if nets("RESET") == "reset":
             extra.append(("reset", bus_y["reset"]))
-        d, x_of = draw_column(stage, pitch, nets, STAGE_TRACKS, LINE_NETS,
-                              extra, rails)
+        d, x_of = draw_column(tied.get(k, stage), pitch, nets, STAGE_TRACKS,
+                              LINE_NETS, extra, rails)
         if k < 2:
             tap = nets("TAP")
             ys = stage.lane_y("TAP")
@@ -568,13 +602,15 @@ def ring():
     # ends of the line
     identity = lambda net: net
     extra = [("PB", bus_y["PB"]), ("NB", bus_y["NB"])]
+    # their implants stop short of the line's, which lie at other heights
     for side, end in enumerate(ends):
         d, x_of = draw_column(end, end_width, identity, end_tracks,
                               set(), extra, rails)
+        span = end.width + 0.2
         if side == 0:
-            top.place(d, dx=-end_width, width=end_width)
+            top.place(d, dx=-end_width, width=end_width, span=span)
         else:
-            top.place(d, dx=line_right, width=end_width, mirror=True)
+            top.place(d, dx=line_right, width=end_width, mirror=True, span=span)
     # a bias line reaches the farthest end that uses it
     bias_x = {}
     for x, group in end_tracks[1:]:
@@ -599,8 +635,8 @@ def ring():
         top.box("met3", control_x + x_of[net] - 0.165, y - WIRE / 2,
                 stop + 0.165, y + WIRE / 2)
     for net, y in jump_y.items():
-        x = bridge_x - 0.35
-        top.box("met1", x - 0.25, y - LANE / 2, 0.0, y + LANE / 2)
+        x = end_tracks[-1][0] - end_width
+        top.box("met1", x - 0.16, y - LANE / 2, 0.0, y + LANE / 2)
         top.box("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
         via1(top, x, y)
         via2(top, x, y)
