@@ -13,14 +13,14 @@ STAGE = [
     ("pkeep", "pfet_01v8_hvt", 0.42, 1.0, 1, "VDD", "KEEPB", "prail"),
     ("prun", "pfet_01v8", 16.0, 0.15, 4, "VDD", "RUNB", "prail"),
     ("pstarve", "pfet_01v8_lvt", 13.2, 0.35, 4, "prail", "PBIAS", "pupper"),
-    [("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "OUT", "tapb"),
-     ("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "TAPEN", "tapb"),
+    [("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "TAPEN", "tapb"),
      ("ptapout", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "tapb", "TAP")],
-    ("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "RESETB", "OUT"),
+    [("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "RESETB", "OUT"),
+     ("ptapa", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "OUT", "tapb")],
     ("pinv", "pfet_01v8", 3.78, 0.15, 2, "pupper", "IN", "OUT"),
     ("ninv", "nfet_01v8_lvt", 1.89, 0.15, 2, "OUT", "IN", "nlower"),
-    ("nreset", "nfet_01v8", 0.42, 0.15, 1, "OUT", "RESET", "VSS"),
-    ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid"),
+    [("nreset", "nfet_01v8", 0.42, 0.15, 1, "OUT", "RESET", "VSS"),
+     ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid")],
     [("ntapb", "nfet_01v8", 0.42, 0.15, 1, "tapmid", "TAPEN", "VSS"),
      ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "TAP", "tapb", "VSS")],
     ("nstarve", "nfet_01v8", 6.0, 0.42, 2, "nlower", "NBIAS", "nrail"),
@@ -29,20 +29,20 @@ STAGE = [
 ]
 
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
-# must not overlap in height, and the empty places keep the node tracks apart
-STAGE_TRACKS = [["IN"], [], ["OUT"], [], ["TAPEN"], ["tapb"], ["VDD", "VSS"],
-                ["TAP"], ["RESETB", "RESET"],
-                ["prail", "pupper", "nlower", "nrail"]]
+# must not overlap in height. The reset and tap-enable lanes reach their met3
+# rows through short stubs, and the empty places keep the node tracks apart.
+STAGE_TRACKS = [["VDD", "VSS", "IN", "RESETB", "RESET"], ["TAPEN"], ["OUT"], [],
+                ["tapb"], ["prail", "pupper", "nlower", "nrail"], ["TAP"]]
 
-# devices drawn with the gate contact on the right, nearer the node track
-GATE_RIGHT = {"ptapa", "ntapa"}
+# nets whose pieces above and below the nwell edge each reach their own met3 row
+SPLIT_NETS = {"tapen"}
 
 # stage nets drawn as one met1 lane along the whole line
 LINE_NETS = {"KEEPB", "RUNB", "ENABLE", "KEEP", "PBIAS", "NBIAS"}
 
-# Stage 1 holds its pMOS keeper off. Its gate is tied to VDD in li, below
-# the keeper line, which passes on without a contact.
-TIED = {1: {"pkeep"}}
+# stages that hold their pMOS keeper off; the gate is tied to VDD in li, below
+# the keeper line, which passes on without a contact
+KEEPER_OFF = {1}
 
 # shared devices, in a column left of the line, the same order rules as STAGE;
 # side by side, the left device's tracks must lie left of the right device
@@ -116,8 +116,8 @@ TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 TRACK_MARGIN = 0.45
 BRIDGE = 1.6
-ROW_GAP = 0.3
-CHANNEL = 0.6
+ROW_GAP = 0.1
+CHANNEL = 1.2
 WIRE = 0.34
 SERIES_GAP = 0.21
 
@@ -185,11 +185,6 @@ def finger_width(w, fingers):
     if abs(width * fingers - w) > 0.005 * w:
         raise ValueError(f"w={w} does not split into {fingers} fingers")
     return width
-
-
-def device_width(dev):
-    name, model, w, l, fingers = dev[:5]
-    return DEVICE_X + fingers * (l + 2 * 0.06 + CONTACT) + 0.29 + 0.3
 
 
 def band_height(w, fingers):
@@ -300,7 +295,7 @@ class Column:
     down from it, each with its gate lane toward y=0.
     """
 
-    def __init__(self, devices, tracks=(), tied=()):
+    def __init__(self, devices, tracks=(), tied=(), strips=True):
         self.track_x = {net: TRACK_MARGIN + index * TRACK_PITCH
                         for index, group in enumerate(tracks) for net in group}
         self.tied = set(tied)
@@ -319,8 +314,11 @@ class Column:
             self.add_row(row, y - height, True)
             y -= height + GAP
         self.n_bottom = y + GAP
-        self.lanes.append(("VDD", 0.36, 0.65, None, None))
-        self.lanes.append(("VSS", -0.65, -0.36, None, None))
+        # the ties along the nwell edge reach the rail tracks of the columns
+        # that ask for them
+        if strips:
+            self.lanes.append(("VDD", 0.36, 0.65, None, None))
+            self.lanes.append(("VSS", -0.65, -0.36, None, None))
         self.lanes.sort(key=lambda lane: lane[1])
 
     def add_row(self, row, y, mirror):
@@ -334,11 +332,7 @@ class Column:
             # implant stripes span the column, so a band keeps one model
             assert dev[1] == row[0][1], f"{dev[0]} is not a {row[0][1]}"
             if len(row) > 1 and dev[6] in self.track_x:
-                track = self.track_x[dev[6]]
-                if dev[0] in GATE_RIGHT:
-                    x = max(x, track + 0.3 - device_width(dev))
-                else:
-                    x = max(x, track - 0.5)
+                x = max(x, self.track_x[dev[6]] - 0.5)
             x += self.add(dev, y, mirror, x) + ROW_GAP
         self.width = max(self.width, x - ROW_GAP)
         return max(band_height(dev[2], dev[4]) for dev in row)
@@ -348,15 +342,9 @@ class Column:
         if name in self.tied:
             tie = "gate"
         drawing, lanes, width = mos(model, w, l, fingers, mirror, series, tie)
-        if name in GATE_RIGHT:
-            flipped = Drawing()
-            for layer, x0, y0, x1, y1 in drawing.shapes:
-                if x0 is not None:
-                    x0, x1 = width - x1, width - x0
-                flipped.shapes.append((layer, x0, y0, x1, y1))
-            drawing = flipped
-            lanes = {lane: (y0, y1, width - x1, width - x0)
-                     for lane, (y0, y1, x0, x1) in lanes.items()}
+        # a tied gate keeps its lane only where a line passes over it
+        if tie == "gate" and gate not in LINE_NETS:
+            del lanes["gate"]
         self.width = max(self.width, width)
         self.band_y[name] = (y, mirror)
         self.bands.append((drawing, x, y))
@@ -397,12 +385,14 @@ class Column:
         return [(lane[1] + lane[2]) / 2 for lane in self.lanes if lane[0] == net]
 
 
-def draw_column(column, width, nets, tracks, line_nets, extra, rails):
+def draw_column(column, width, nets, tracks, line_nets, extra, rails,
+                split=()):
     """Devices, lanes, met2 tracks and their vias of one column.
 
     nets maps the table's names to the nets of this column, extra lists
-    (net, y) points where a track must reach met3, and rails gives the
-    centres of the VDD and VSS rails.
+    (net, y) points where a track must reach met3, rails gives the centres
+    of the VDD and VSS rails, and a net in split gets one piece of track on
+    each side of the nwell edge.
     """
     d = Drawing()
     for drawing, x, y in column.bands:
@@ -449,15 +439,19 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails):
             raise ValueError(f"{net} lies on {count} separate lanes and needs a track")
 
     points = {}
+
+    def mark(net, y, kind):
+        piece = (net, y > 0 if net in split else None)
+        points.setdefault(piece, []).append((y, kind))
     for net, generic, y0, y1, x0, x1 in lanes:
         if net in x_of:
-            points.setdefault(net, []).append(((y0 + y1) / 2, "via"))
+            mark(net, (y0 + y1) / 2, "via")
     for net, y, *kind in extra:
-        points.setdefault(net, []).append((y, kind[0] if kind else "via2"))
-    points.setdefault("VDD", []).append((rails[0], "via"))
-    points.setdefault("VSS", []).append((rails[1], "via"))
+        mark(net, y, kind[0] if kind else "via2")
+    mark("VDD", rails[0], "via")
+    mark("VSS", rails[1], "via")
     drawn = []
-    for net, marks in points.items():
+    for (net, half), marks in points.items():
         if net not in x_of or len(marks) < 2:
             continue
         x = x_of[net]
@@ -486,6 +480,17 @@ def stage_nets(k):
     return lambda net: names.get(net, f"x{k}_{net}")
 
 
+def tied_devices(k):
+    """Devices of stage k whose gate is tied in li to their own rail source."""
+    nets = stage_nets(k)
+    devices = {"pkeep"} if k in KEEPER_OFF else set()
+    if nets("RESETB") == "VDD":
+        devices.add("preset")
+    if nets("RESET") == "VSS":
+        devices.add("nreset")
+    return devices
+
+
 def slot(k):
     """Slot along the line: stages 0 to 7 run right, 8 to 14 run back between them."""
     if k <= STAGES // 2:
@@ -501,7 +506,6 @@ def wire_channel(k):
 def ring():
     top = Drawing()
     stage = Column(STAGE, STAGE_TRACKS)
-    tied = {k: Column(STAGE, STAGE_TRACKS, devices) for k, devices in TIED.items()}
     control = Column(CONTROL, CONTROL_TRACKS)
     pitch = ceil_to(max(stage.width,
                         2 * TRACK_MARGIN + (len(STAGE_TRACKS) - 1) * TRACK_PITCH),
@@ -530,19 +534,19 @@ def ring():
     tap_strip(top, "p", control_x, right, -0.71, False)
     top.box("nwell", control_x - 0.3, 0.0, right + 0.3, rail_top + 0.71)
 
-    # met3 rows for five shared lines and four jumps, beside the met3 pads of
-    # the two met4 node channels; the reset lines sit at mirror heights so that
-    # both channels see the same
-    bus_y = {"tapen": stage.lane_y("TAPEN")[0],
-             "resetb": stage.lane_y("RESETB")[0],
-             "reset": -stage.lane_y("RESETB")[0],
-             "PB": stage.lane_y("PBIAS")[0],
-             "NB": stage.lane_y("NBIAS")[0]}
+    # met3 rows for the shared lines and four jumps, beside the met3 pads of
+    # the two met4 node channels; the tap enable has a row on each side
+    buses = [("tapen", y) for y in stage.lane_y("TAPEN")] + [
+        ("resetb", stage.lane_y("RESETB")[0]),
+        ("reset", stage.lane_y("RESET")[0]),
+        ("PB", stage.lane_y("PBIAS")[0]),
+        ("NB", stage.lane_y("NBIAS")[0])]
+    bus_y = dict(buses[2:])
     jump_y = {"keepb": stage.lane_y("KEEPB")[0],
               "runb": stage.lane_y("RUNB")[0],
               "enable": stage.lane_y("ENABLE")[0],
               "keep": stage.lane_y("KEEP")[0]}
-    rows = sorted([(y, WIRE / 2) for y in list(bus_y.values()) + list(jump_y.values())]
+    rows = sorted([(y, WIRE / 2) for net, y in buses + list(jump_y.items())]
                   + [(CHANNEL, 0.25), (-CHANNEL, 0.25)])
     for (a, half_a), (b, half_b) in zip(rows, rows[1:]):
         assert b - a >= half_a + half_b + 0.3, "met3 rows too close"
@@ -553,14 +557,15 @@ def ring():
         position, mirrored = slot(k)
         nets = stage_nets(k)
         extra = [(nets("OUT"), wire_channel(k), "via3"),
-                 (nets("IN"), wire_channel((k - 1) % STAGES), "via3"),
-                 ("tapen", bus_y["tapen"])]
+                 (nets("IN"), wire_channel((k - 1) % STAGES), "via3")]
+        extra += buses[:2]
         if nets("RESETB") == "resetb":
             extra.append(("resetb", bus_y["resetb"]))
         if nets("RESET") == "reset":
             extra.append(("reset", bus_y["reset"]))
-        d, x_of = draw_column(tied.get(k, stage), pitch, nets, STAGE_TRACKS,
-                              LINE_NETS, extra, rails)
+        column = Column(STAGE, STAGE_TRACKS, tied_devices(k), strips=False)
+        d, x_of = draw_column(column, pitch, nets, STAGE_TRACKS, LINE_NETS,
+                              extra, rails, SPLIT_NETS)
         if k < 2:
             tap = nets("TAP")
             ys = stage.lane_y("TAP")
@@ -621,7 +626,7 @@ def ring():
                 bias_x[net] = line_right + end_width - x
 
     # shared devices
-    extra = [(net, y) for net, y in list(bus_y.items()) + list(jump_y.items())]
+    extra = buses + list(jump_y.items())
     d, x_of = draw_column(control, control_width, identity, CONTROL_TRACKS,
                           {"VDD", "VSS"}, extra, rails)
     for net in CONTROL_PORTS:
@@ -630,7 +635,7 @@ def ring():
     top.place(d, dx=control_x, width=control_width)
 
     # shared lines, and jumps to the line's lanes
-    for net, y in bus_y.items():
+    for net, y in buses:
         stop = bias_x.get(net, line_right - 0.2)
         top.box("met3", control_x + x_of[net] - 0.165, y - WIRE / 2,
                 stop + 0.165, y + WIRE / 2)
