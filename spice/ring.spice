@@ -1,10 +1,10 @@
 * ring stage
 .subckt ring_stage VDD VSS IN OUT NBIAS PBIAS RUNB ENABLE TAPEN RESET RESETB KEEP KEEPB TAP
 xprun prail RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ rail side: under 0.1 V drop at 240 uA, ss
-xpstarve pupper PBIAS prail VDD sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.35 ad=3.828 as=3.828 pd=26.98 ps=26.98 $ 12 pbias units against the diode's one, about 160 uA at tt
+xpstarve pupper PBIAS prail VDD sky130_fd_pr__pfet_01v8_lvt w=19.8 l=0.35 ad=5.742 as=5.742 pd=40.18 ps=40.18 $ 18 pbias units against the diode's one: lower overdrive, so the stage stays current-limited at ss and -40 C
 xpinv OUT IN pupper VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ standard pmos at 0.15 um: strong for its gate load, so the stage is limited by its starving current
 xninv OUT IN nlower VSS sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ lvt passes the starving current early in the edge
-xnstarve nlower NBIAS nrail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.42 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 nbias units against the diode's one, about 160 uA at tt
+xnstarve nlower NBIAS nrail VSS sky130_fd_pr__nfet_01v8 w=9 l=0.42 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 nbias units against the diode's one: lower overdrive, so the stage stays current-limited at ss and -40 C
 xnrun nrail ENABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ rail side: under 0.1 V drop at 240 uA, ss
 
 * rail keepers
