@@ -12,7 +12,7 @@ import gdstk
 STAGE = [
     ("pkeep", "pfet_01v8_hvt", 0.42, 1.0, 1, "VDD", "KEEPB", "prail"),
     ("prun", "pfet_01v8", 16.0, 0.15, 4, "VDD", "RUNB", "prail"),
-    ("pstarve", "pfet_01v8_lvt", 13.2, 0.35, 4, "prail", "PBIAS", "pupper"),
+    ("pstarve", "pfet_01v8_lvt", 19.8, 0.35, 4, "prail", "PBIAS", "pupper"),
     [("ptapb", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "TAPEN", "tapb"),
      ("ptapout", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "tapb", "TAP")],
     [("preset", "pfet_01v8_hvt", 0.42, 0.15, 1, "VDD", "RESETB", "OUT"),
@@ -23,7 +23,7 @@ STAGE = [
      ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid")],
     [("ntapb", "nfet_01v8", 0.42, 0.15, 1, "tapmid", "TAPEN", "VSS"),
      ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "TAP", "tapb", "VSS")],
-    ("nstarve", "nfet_01v8", 6.0, 0.42, 2, "nlower", "NBIAS", "nrail"),
+    ("nstarve", "nfet_01v8", 9.0, 0.42, 3, "nlower", "NBIAS", "nrail"),
     ("nrun", "nfet_01v8_lvt", 6.0, 0.15, 2, "nrail", "ENABLE", "VSS"),
     ("nkeep", "nfet_01v8", 0.42, 1.0, 1, "VSS", "KEEP", "nrail"),
 ]
