@@ -88,6 +88,37 @@ The trim code comes from a successive-approximation search (`bulwark/trim.py`, t
 wake-up logic). Five steps from the top bit keep a trial bit while the ring counts fewer than 267
 periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266.7.
 
+## Ring layout
+
+`layout/ring.py` draws the ring with gdstk from tables of devices at the top of the script, so a change
+of the schematic is a change of a table row. A stage is a column of bands, mostly one device to a band,
+with the pMOS devices above the lower edge of the nwell and the nMOS devices below it, every gate toward
+that edge. The inverters stand next to that edge so that each node's tracks stay short, and the tap
+gate's pMOS devices share one band, as do its two nMOS devices at the rail. Sources, gates and drains
+reach horizontal met1 lanes. The lanes of the run gates and of the starving gates (PG, NG) run along the
+whole line, and the other nets of a stage join on its vertical met2 tracks. The fifteen stages stand in
+one line in the order 0, 14, 1, 13, 2, 12, ... 7, with the returning stages 8 to 14 mirrored, so every
+node runs on met4 from its stage over one neighbour to the next stage, N14 back to stage 0 included.
+Every node wire is drawn to the same length, and the two shortest ones (N7 and N14, at the ends of the
+line) get a stub to reach it.
+
+The bias diodes stand at both ends of the starving rows, each with a dummy finger of the starving
+device outside it. The pMOS diode is split in halves, one at each end, so that its centre is the line's
+centre. The nMOS diode and its mirror are single 0.5 um units, which can't be split, so they stand
+stacked as a matched pair at the left end. The devices that the stages share (run, tap-enable and reset
+drivers, power-down clamps) stand in pairs in a column left of the line.
+
+| Figure | Value |
+|---|---|
+| Size | 105.3 x 37.6 um |
+| Wiring capacitance of each node, Magic, coupling included | 7.4 fF (N7 7.0 fF, N14 7.2 fF), against 3 fF estimated in the schematic |
+| Wiring capacitance of each tap's inner and output nets | 6.7 fF and 3.5 fF |
+| DRC, KLayout deck and Magic's full rules | clean |
+| LVS, netgen through signoff | 229 devices and 28 ports match |
+
+LVS compares the layout with the schematic less its wire-estimate capacitors, which `make layout`
+writes to `build/layout/ring_lvs.spice`, because signoff refuses ideal elements.
+
 ## Verification
 
 The project needs `signoff`, the sign-off command installed on the design machines. It judges every row
@@ -102,9 +133,10 @@ built yet are listed in `signoff/pending`, which `make check` prints. The comman
 | `make check` | the unit tests, then `signoff run signoff/tdc.toml` at every corner, then `signoff/pending` |
 | `make tables` | gm/ID and starved-inverter delay tables of the kit's devices, into `build/tables` |
 | `make corners`, `make mismatch` | the benches at tt, ss and ff, and the DNL bench over 20 mismatch samples |
+| `make layout` | the ring's layout from `layout/ring.py` into `build/layout/ring.gds`, and its picture `doc/ring_layout.png` |
+| `make extract` | DRC and LVS of the ring (`signoff run signoff/ring.toml --only drc,lvs`), then its extracted netlist `build/extracted/ring.spice` |
 
-`make layout`, `make extract`, `make wake` and `make datasheet` are not built yet and fail with that
-message.
+`make wake` and `make datasheet` are not built yet and fail with that message.
 
 ## Files
 
@@ -113,6 +145,7 @@ message.
 | `spice/` | one block a file (dac, ring, sampler, counter, schmitt, control) and `tdc.spice`, which connects them |
 | `benches/` | block benches as plain ngspice decks, and the decks of `make tables` |
 | `bulwark/` | decoder, trim search, measurement code and the command benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the ring's layout script and the script that renders its picture |
+| `signoff/` | the sign-off configurations (`tdc.toml`, and `ring.toml` for the drawn ring), the locked limits and the pending list |
 | `doc/` | design review findings and design notes |
 | `tests/` | unit tests of the decoder, the search, the measurements and the tables |
