@@ -27,13 +27,15 @@ crossings: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test
+# every configuration in signoff/, the drawn ring's after its layout is written
+check: test layout
 	mkdir -p build
 	signoff run $(CONFIG) -j $$(nproc) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	signoff run signoff/ring.toml -j $$(nproc) | tee build/signoff_ring.log; ring=$${PIPESTATUS[0]}; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$(( status | ring ))
 
 # the wire estimates of the schematic stand for what the layout draws, so LVS compares without them
-layout:
+layout: deps
 	mkdir -p build/layout doc
 	$(PYTHON) layout/ring.py build/layout/ring.gds
 	grep -v '^cw_' spice/ring.spice > build/layout/ring_lvs.spice

@@ -15,7 +15,7 @@ LOAD = "5f"
 INPUTS = ("pd", "settle", "t0", "t1", "t2", "t3", "t4", "clr", "start", "stop")
 OUTPUTS = [f"ph{k}" for k in range(15)] + [f"ca{k}" for k in range(10)] + [f"cb{k}" for k in range(10)] + ["ovf", "done"]
 NODES = [f"n{k}" for k in range(15)]
-SAMPLER_CLOCK = "sck"
+SAMPLER_CLOCK = "xs0.clock"
 FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                       r"^\s*(meas|measure).*failed|doAnalyses: |^Error", re.I | re.M)
 

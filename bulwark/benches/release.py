@@ -12,7 +12,12 @@ SETTLE_CLOCKS = 7
 RELEASE = 5e-9
 RUN = 300e-9
 TAIL_PERIODS = 8
-LINES = ("ng", "nb", "pg", "pb")
+# the macro's nets of the filtered lines and their diodes
+LINES = {"ng": "ng", "nb": "ib", "pg": "pg", "pb": "pb"}
+
+
+def named(voltages):
+    return {line: voltages[net] for line, net in LINES.items()}
 
 
 def line_pair(voltages):
@@ -28,14 +33,14 @@ def figures():
             neighbour = code + 1 if code < 31 else code - 1
             table[neighbour] = search.frequency(session, f"search{neighbour:02d}", neighbour, search.SEARCH_SKIP, search.SEARCH_PERIODS)
         running = {"clr": [(0, 1)]}
-        settled = {step: session.operating_point(code_events(step) | running, LINES) for step in (code, neighbour)}
+        settled = {step: named(session.operating_point(code_events(step) | running, LINES.values())) for step in (code, neighbour)}
 
         # lines discharged as after any length of power-down; PD falls, IREF steps on and the
         # ring starts at the same instant, SETTLE high for seven clocks
         handover = RELEASE + SETTLE_CLOCKS * CLOCK
         events = code_events(code) | {"pd": [(0, 1), (RELEASE, 0)], "settle": [(0, 0), (RELEASE, 1), (handover, 0)],
                                       "clr": [(0, 1), (RELEASE - 1e-9, 0)], "start": [(0, 0), (RELEASE, 1)]}
-        saves = ["v(n0)"] + [f"v({line})" for line in LINES]
+        saves = ["v(n0)"] + [f"v({net})" for net in LINES.values()]
         time, values = session.transient("release", events, RELEASE + RUN, saves, reference_on=RELEASE)
 
     column = {line: values[:, 1 + index] for index, line in enumerate(LINES)}
