@@ -79,7 +79,7 @@ def macro_body(path=ROOT / "spice" / "tdc.spice"):
     raise SimulationError(f"{path} holds no complete subcircuit tdc")
 
 
-def macro_deck(setting, title, extra=""):
+def macro_deck(setting, title, extra="", body=None):
     """The macro with its drivers and loads. Every bench builds its instances in this order, so a
     mismatch sample draws the same devices in each of its runs. Sources are set per run by Session."""
     lines = [f"{title} at {setting.corner}",
@@ -92,7 +92,7 @@ def macro_deck(setting, title, extra=""):
              "vsense_iref mirror_out iref 0"]
     for name in INPUTS:
         lines += [f"v{name} {name}_drive 0 pwl(0 0 1 0)", f"r{name} {name}_drive {name} {SOURCE_OHMS}"]
-    lines.append(macro_body())
+    lines.append(macro_body() if body is None else body)
     lines += [f"cload_{name} {name} 0 {LOAD}" for name in OUTPUTS]
     lines += [extra, ".option klu", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan.
-Each finding below was worked as a concrete case. The table gives the fix that the design carries and
-the test or run that covers it. A run named as not built is listed in ``signoff/pending`` until it exists.
+The plan was reviewed before design work by reviewers who had only the specification and the plan,
+and the first transistor cut was reviewed again once it ran at every corner. Each finding below was
+worked as a concrete case. The tables give the fix that the design carries and the test or run that
+covers it. A run named as not built is listed in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -91,8 +92,11 @@ First review
        measured on the same mismatch sample.
      - Rows dnl and dnl_mismatch (20 samples).
 
-Second review
--------------
+Review of the decoding and counting plan
+----------------------------------------
+
+These findings were met while the first cut was built. They are numbered apart from the two review
+rounds.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +107,7 @@ Second review
      - Severity
      - Fix, or reason for none
      - Test or run
-   * - 1
+   * - D1
      - The ring runs on between SCK and the freeze, so a counter whose edge follows the sampled phase
        counts once more, and the plan's rule refuses the good word.
      - serious
@@ -112,21 +116,21 @@ Second review
      - ``tests/test_decode.py`` builds each word from the edge positions and the freeze delay, not from the
        decoding rule, at all 30 phases, sampled early, mid and late in the phase, with freeze delays of
        0, 2.5 and 6 LSB.
-   * - 2
+   * - D2
      - Enabling the gated taps at START sends a runt clock to a counter when N0 and N1 differ.
      - serious
      - The reset pattern holds N0 and N1 both low, so neither counter clock rises with the enable. The
        first transition is N1 rising, a full edge that counter B counts, and the decoder's edge positions
        include it.
      - Rows function and function_typ at every corner.
-   * - 3
+   * - D3
      - The 10 uA IREF diode alone gives about 38 to 47 ps of jitter at 1 us, so the budget of 30 ps for the
        bias chain cannot close.
      - serious
      - Held open: the DAC's own .noise at tt gives 4.2e-14 /Hz relative to IB, about 145 ps at 1 us, so
        the bias chain must be redesigned together with a filter that stays charged through power-down.
      - Row jitter (model bench, not built yet).
-   * - 4
+   * - D4
      - No transistor run exercised the upper counter bits, OVF or the 1 us hold.
      - moderate
      - Keepers on every dynamic node of every TSPC stage.

@@ -3,7 +3,7 @@ from collections import Counter
 import numpy
 import pytest
 
-from bulwark.benches.dnl import CONFIGURATIONS, CYCLE, STOP_AT, Ramps, crossed, ring_crossings
+from bulwark.benches.dnl import CYCLE, STOP_AT, Ramps, crossed, ramp_body, ring_crossings
 from bulwark.spice import SimulationError
 from test_measure import LSB, VDD
 
@@ -26,14 +26,12 @@ def ring_nodes(time, start):
     return nodes
 
 
-def test_every_sampler_and_kind_is_tested_once_on_disjoint_pairs():
-    seen = Counter()
-    for items in CONFIGURATIONS:
-        nodes = [node for pair, _ in items for node in pair]
-        assert len(nodes) == len(set(nodes))
-        seen.update(items)
-    assert len(seen) == 30 and set(seen.values()) == {1}
-    assert all(pair[1] == (pair[0] + 1) % 15 for pair, _ in seen)
+def test_ramp_runs_give_every_sampler_inputs_of_its_own():
+    body, forcing = ramp_body()
+    samplers = [line.split() for line in body.splitlines() if line.split() and line.split()[-1] == "sampler"]
+    assert [words[0] for words in samplers] == [f"xs{k}" for k in range(15)]
+    assert all(words[4:6] == [f"inp{k}", f"inn{k}"] for k, words in enumerate(samplers))
+    assert len(forcing.splitlines()) == 4 * 15
 
 
 def test_ring_crossings_of_an_ideal_ring():
@@ -58,24 +56,26 @@ def test_ring_crossings_refuse_a_short_run():
         ring_crossings(TIME[:3000], nodes, VDD)
 
 
-@pytest.mark.parametrize("kind, up, down", [("high", 4, 5), ("low", 5, 4)])
+@pytest.mark.parametrize("kind, up, down", [("high", "inp", "inn"), ("low", "inn", "inp")])
 def test_ramps_cross_at_the_asked_time_and_level(kind, up, down):
     delay, level, rising, falling = 0.9e-9, 1.25, 18e9, 9e9
     ramps = Ramps(VDD, delay, {(4, kind): (level, rising, falling)})
     offset = 30e-12
-    ramps.cycle([((4, 5), kind)], {(4, 5): offset})
-    sources = {k: numpy.array(text.split(), dtype=float).reshape(-1, 2) for k, text in ramps.sources().items()}
+    ramps.cycle({4: (kind, offset)})
+    sources = {key: numpy.array(text.split(), dtype=float).reshape(-1, 2) for key, text in ramps.sources().items()}
     time = numpy.arange(0, CYCLE, 0.1e-12)
-    first = numpy.interp(time, *sources[4].T)
-    second = numpy.interp(time, *sources[5].T)
+    first = numpy.interp(time, *sources[("inp", 4)].T)
+    second = numpy.interp(time, *sources[("inn", 4)].T)
     moving = time > 1e-9
-    sign = numpy.sign(first - second)[moving]
-    index = numpy.nonzero(numpy.diff(sign))[0][0]
+    index = numpy.nonzero(numpy.diff(numpy.sign(first - second)[moving]))[0][0]
     when = time[moving][index]
     assert when == pytest.approx(STOP_AT + delay + offset, abs=0.2e-12)
     assert numpy.interp(when, time, first) == pytest.approx(level, abs=0.01)
-    rises = sources[up][-1, 1] > sources[up][0, 1] or sources[up][-1, 1] == VDD
-    assert rises and sources[down][-1, 1] == 0.0
+    assert sources[(up, 4)][-1, 1] == VDD and sources[(down, 4)][-1, 1] == 0.0
+    # the rising input moves at the rising slope
+    rise = sources[(up, 4)][-2:]
+    assert (rise[1, 1] - rise[0, 1]) / (rise[1, 0] - rise[0, 0]) == pytest.approx(rising)
+    assert all(len(points.split()) == 6 for key, points in ramps.sources().items() if key[1] != 4)
     assert ramps.clocks == [pytest.approx(STOP_AT + delay)]
 
 

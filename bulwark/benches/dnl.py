@@ -5,46 +5,45 @@ import numpy
 
 from bulwark import decode, measure
 from bulwark.benches import search
-from bulwark.spice import NODES, SAMPLER_CLOCK, Session, Setting, SimulationError, code_events, macro_deck
+from bulwark.spice import NODES, SAMPLER_CLOCK, Session, Setting, SimulationError, code_events, macro_body, macro_deck
 
 STAGES = decode.STAGES
+KINDS = ("high", "low")
 RUN_STOP = 41e-9
 FORCE_OHMS = 10
-OPEN_OHMS = 1e12
 
-# one cycle of the ramp runs (ns from its start): clear, nodes back to their starting rails,
+# one cycle of the ramp runs (from its start): clear, inputs back to their starting rails,
 # START, STOP, both low again, and the read of PH
 CYCLE = 3.0e-9
 CLEAR_END, RETURN, START_AT, STOP_AT, RELEASE_AT, READ_AT = 0.3e-9, 0.35e-9, 0.5e-9, 0.8e-9, 2.6e-9, 2.9e-9
 RETURN_EDGE = 0.1e-9
 
-KINDS = ("high", "low")
 EARLY, LATE = -200e-12, 300e-12
 WINDOW = 40e-12
 BISECTIONS = 4
 COARSE = numpy.arange(-160e-12, 161e-12, 40e-12)
 
 
-def configurations():
-    """Five sets of disjoint node pairs that hold every sampler's pair twice, first for the high
-    crossing (the pair's first node rising) and then for the low one. Pairs of a set share no
-    node, so each pair's ramps can sit at their own time."""
-    sets = [[(start + 2 * step) % STAGES for step in range(7)] for start in (0, 1, 7, 8)] + [[6, 14]]
-    seen, configs = set(), []
-    for firsts in sets:
-        configs.append([((k, (k + 1) % STAGES), "low" if k in seen else "high") for k in firsts])
-        seen.update(firsts)
-    return configs
-
-
-CONFIGURATIONS = configurations()
-
-
-def forcing():
-    lines = []
+def ramp_body():
+    """The macro with each sampler's two inputs on nets of their own, so every sampler can be
+    driven alone. Only node names change, so the devices and their order, and with them a
+    mismatch sample's draws, are those of the macro."""
+    lines, found = [], 0
+    for line in macro_body().splitlines():
+        words = line.split()
+        if len(words) == 9 and words[0].lower().startswith("xs") and words[-1].lower() == "sampler":
+            k = int(words[0][2:])
+            words[4:6] = [f"inp{k}", f"inn{k}"]
+            line = " ".join(words)
+            found += 1
+        lines.append(line)
+    if found != STAGES:
+        raise SimulationError(f"dnl: {found} sampler instances in the macro, {STAGES} expected")
+    forcing = []
     for k in range(STAGES):
-        lines += [f"rforce{k} n{k} force{k} {OPEN_OHMS:g}", f"vforce{k} force{k} 0 pwl(0 0 1 0)"]
-    return "\n".join(lines)
+        for side in ("inp", "inn"):
+            forcing += [f"rforce_{side}{k} {side}{k} force_{side}{k} {FORCE_OHMS}", f"vforce_{side}{k} force_{side}{k} 0 pwl(0 0 1 0)"]
+    return "\n".join(lines), "\n".join(forcing)
 
 
 def ring_crossings(time, nodes, vdd):
@@ -67,18 +66,18 @@ def ring_crossings(time, nodes, vdd):
 
 
 class Ramps:
-    """Node and input waveforms of a ramp run, built cycle by cycle."""
+    """Sampler input and control waveforms of a ramp run, built cycle by cycle."""
 
     def __init__(self, vdd, clock_delay, shapes):
         self.vdd, self.clock_delay, self.shapes = vdd, clock_delay, shapes
         self.cycles = 0
         self.clocks = []
-        self.nodes = {k: [(0.0, 0.0)] for k in range(STAGES)}
+        self.inputs = {(side, k): [(0.0, 0.0)] for side in ("inp", "inn") for k in range(STAGES)}
         self.events = {"clr": [(0, 1)], "start": [(0, 0)], "stop": [(0, 0)]}
 
-    def cycle(self, items, offsets):
-        """One clock of the samplers on (pair, kind) items; offsets[pair] is the crossing's time
-        after the clock's midpoint."""
+    def cycle(self, tests):
+        """One clock of the samplers; tests[k] is (kind, offset) for sampler k, the crossing's time
+        after the clock's midpoint. Returns the time at which PH is read."""
         begin = self.cycles * CYCLE
         self.cycles += 1
         self.events["clr"] += [(begin, 1), (begin + CLEAR_END, 0)]
@@ -86,36 +85,37 @@ class Ramps:
         self.events["stop"] += [(begin + STOP_AT, 1), (begin + RELEASE_AT, 0)]
         clock = begin + STOP_AT + self.clock_delay
         self.clocks.append(clock)
-        used = set()
-        for pair, kind in items:
-            level, rising, falling = self.shapes[(pair[0], kind)]
-            crossing = clock + offsets[pair]
-            up, down = (pair[0], pair[1]) if kind == "high" else (pair[1], pair[0])
-            self._ramp(up, begin, [(crossing - level / rising, 0.0), (crossing + (self.vdd - level) / rising, self.vdd)])
-            self._ramp(down, begin, [(crossing - (self.vdd - level) / falling, self.vdd), (crossing + level / falling, 0.0)])
-            used.update(pair)
-        for k in set(range(STAGES)) - used:
-            self._ramp(k, begin, [])
+        for k in range(STAGES):
+            if k not in tests:
+                self._ramp(("inp", k), begin, [])
+                self._ramp(("inn", k), begin, [])
+                continue
+            kind, offset = tests[k]
+            level, rising, falling = self.shapes[(k, kind)]
+            crossing = clock + offset
+            up = [(crossing - level / rising, 0.0), (crossing + (self.vdd - level) / rising, self.vdd)]
+            down = [(crossing - (self.vdd - level) / falling, self.vdd), (crossing + level / falling, 0.0)]
+            self._ramp(("inp", k), begin, up if kind == "high" else down)
+            self._ramp(("inn", k), begin, down if kind == "high" else up)
         return begin + READ_AT
 
-    def _ramp(self, k, begin, points):
-        last_time, last = self.nodes[k][-1]
+    def _ramp(self, key, begin, points):
+        last = self.inputs[key][-1][1]
         first = points[0][1] if points else 0.0
-        self.nodes[k] += [(begin + RETURN, last), (begin + RETURN + RETURN_EDGE, first)] + points
+        self.inputs[key] += [(begin + RETURN, last), (begin + RETURN + RETURN_EDGE, first)] + points
 
     def sources(self):
-        return {k: " ".join(f"{time:.9g} {value:.6g}" for time, value in points) for k, points in self.nodes.items()}
+        return {key: " ".join(f"{time:.9g} {value:.6g}" for time, value in points) for key, points in self.inputs.items()}
 
     def stop(self):
         return self.cycles * CYCLE
 
 
 def run_ramps(session, code, ramps, label):
-    for k, text in ramps.sources().items():
-        session.command(f"alter @vforce{k}[pwl] = [ {text} ]")
+    session.command("\n".join(f"alter @vforce_{side}{k}[pwl] = [ {text} ]" for (side, k), text in ramps.sources().items()))
     events = code_events(code) | ramps.events
     saves = [f"v({SAMPLER_CLOCK})"] + [f"v(ph{k})" for k in range(STAGES)]
-    # the reference stays off, so the starved stages carry no current against the forcing
+    # the reference stays off, so the idle ring draws no current
     return session.transient(label, events, ramps.stop(), saves, reference_on=1.0)
 
 
@@ -147,94 +147,89 @@ def crossed(bit, kind):
 
 
 def clock_delay(session, code, vdd):
-    """STOP pin to the sampler clock's midpoint, from two plain cycles."""
+    """STOP pin to the sampler clock's midpoint, from the second of two plain cycles."""
     ramps = Ramps(vdd, 0.0, {})
-    ramps.cycle([], {})
-    ramps.cycle([], {})
+    ramps.cycle({})
+    ramps.cycle({})
     time, values = run_ramps(session, code, ramps, "clock")
     rises = measure.level_crossings(time, values[:, 0], vdd / 2)
-    delays = [rise - (index * CYCLE + STOP_AT) for index, rise in enumerate(rises[rises > CLEAR_END][:2])]
-    if len(delays) != 2:
-        raise SimulationError(f"dnl: {len(delays)} sampler clock edges in two cycles")
-    return delays[1]
+    rises = rises[rises > CLEAR_END]
+    if len(rises) != 2:
+        raise SimulationError(f"dnl: {len(rises)} sampler clock edges in two cycles")
+    return rises[1] - (CYCLE + STOP_AT)
 
 
 def effective_crossings(session, code, vdd, shapes):
-    """Each sampler's crossing offset after the clock's midpoint at which its decision turns, for
-    both kinds."""
+    """Each sampler's crossing offset after the clock's midpoint at which its decision turns,
+    for both kinds."""
     delay = clock_delay(session, code, vdd)
 
-    # coarse sweep of each kind for its common aperture
+    # coarse sweep for each kind's common aperture, half of the samplers on each kind
+    group = {k: KINDS[0] if k < STAGES // 2 else KINDS[1] for k in range(STAGES)}
     ramps = Ramps(vdd, delay, shapes)
-    reads = {}
-    for kind in KINDS:
-        items = [(pair, kind) for pair, _ in CONFIGURATIONS[0]]
-        ramps.cycle(items, {pair: EARLY for pair, _ in items})
-        reads[kind] = [ramps.cycle(items, {pair: offset for pair, _ in items}) for offset in COARSE]
+    ramps.cycle({k: (group[k], EARLY) for k in range(STAGES)})
+    reads = [ramps.cycle({k: (group[k], offset) for k in range(STAGES)}) for offset in COARSE]
     time, values = run_ramps(session, code, ramps, "coarse")
-    errors = clock_errors(time, values, vdd, ramps)
+    bits = decisions(time, values, vdd, reads)
+    actual = [offset - error for offset, error in zip(COARSE, clock_errors(time, values, vdd, ramps)[1:])]
     centre = {}
-    for index, kind in enumerate(KINDS):
-        bits = decisions(time, values, vdd, reads[kind])
-        first_cycle = index * (len(COARSE) + 1) + 1
-        actual = [offset - errors[first_cycle + step] for step, offset in enumerate(COARSE)]
+    for kind in KINDS:
         flips = []
-        for (first, _), _ in CONFIGURATIONS[0]:
-            later = [offset for offset, row in zip(actual, bits) if not crossed(row[first], kind)]
+        for k in (k for k in range(STAGES) if group[k] == kind):
+            later = [offset for offset, row in zip(actual, bits) if not crossed(row[k], kind)]
             if not later:
-                raise SimulationError(f"dnl: sampler {first} took every coarse {kind} crossing, up to {COARSE[-1] * 1e12:.0f} ps late")
+                raise SimulationError(f"dnl: sampler {k} took every coarse {kind} crossing, up to {COARSE[-1] * 1e12:.0f} ps late")
             flips.append(later[0])
         centre[kind] = float(numpy.median(flips)) - (COARSE[1] - COARSE[0]) / 2
 
     # bisection for every sampler and kind at once; each test follows a clock that left the
-    # sampler's decision the other way from the last test's, so the search closes from both sides
-    bounds = {(pair, kind): [centre[kind] - WINDOW, centre[kind] + WINDOW] for items in CONFIGURATIONS for pair, kind in items}
+    # decision the other way from the last step's, so the search closes from both sides
+    bounds = {(k, kind): [centre[kind] - WINDOW, centre[kind] + WINDOW] for k in range(STAGES) for kind in KINDS}
     for step in range(BISECTIONS):
-        history = step % 2 == 0
+        before = EARLY if step % 2 == 0 else LATE
         ramps = Ramps(vdd, delay, shapes)
         tests = []
-        for items in CONFIGURATIONS:
-            ramps.cycle(items, {pair: EARLY if history else LATE for pair, _ in items})
-            middle = {pair: sum(bounds[(pair, kind)]) / 2 for pair, kind in items}
-            tests.append((items, middle, len(ramps.clocks), ramps.cycle(items, middle)))
+        for kind in KINDS:
+            ramps.cycle({k: (kind, before) for k in range(STAGES)})
+            middle = {k: sum(bounds[(k, kind)]) / 2 for k in range(STAGES)}
+            tests.append((kind, middle, len(ramps.clocks), ramps.cycle({k: (kind, middle[k]) for k in range(STAGES)})))
         time, values = run_ramps(session, code, ramps, f"bisection{step}")
         bits = decisions(time, values, vdd, [test[-1] for test in tests])
         errors = clock_errors(time, values, vdd, ramps)
 
         # the crossing's offset from the clock that really came, which can move by a few ps
-        for (items, middle, cycle, _), row in zip(tests, bits):
-            for pair, kind in items:
-                side = 0 if crossed(row[pair[0]], kind) else 1
-                bound = bounds[(pair, kind)]
-                bound[side] = min(max(middle[pair] - errors[cycle], bound[0]), bound[1])
+        for (kind, middle, cycle, _), row in zip(tests, bits):
+            for k in range(STAGES):
+                bound = bounds[(k, kind)]
+                side = 0 if crossed(row[k], kind) else 1
+                bound[side] = min(max(middle[k] - errors[cycle], bound[0]), bound[1])
 
-    effective = {}
     with open(session.folder / "effective.txt", "w") as log:
-        for (pair, kind), (low, high) in bounds.items():
-            log.write(f"{pair[0]} {kind} {low * 1e12:.2f} {high * 1e12:.2f} ps\n")
-    for (pair, kind), (low, high) in bounds.items():
+        for (k, kind), (low, high) in sorted(bounds.items()):
+            log.write(f"{k} {kind} {low * 1e12:.2f} {high * 1e12:.2f} ps\n")
+    effective = {}
+    for (k, kind), (low, high) in bounds.items():
         if min(low - (centre[kind] - WINDOW), centre[kind] + WINDOW - high) < 1e-15:
-            raise SimulationError(f"dnl: sampler {pair[0]} ({kind} crossing) turns outside the window of "
+            raise SimulationError(f"dnl: sampler {k} ({kind} crossing) turns outside the window of "
                                   f"{WINDOW * 1e12:.0f} ps around {centre[kind] * 1e12:.0f} ps")
-        effective[(pair[0], kind)] = (low + high) / 2
+        effective[(k, kind)] = (low + high) / 2
     return effective
 
 
 def figures():
     setting = Setting()
     vdd = setting.vdd
-    with Session(setting, "dnl", macro_deck(setting, "dnl", forcing())) as session:
+    with Session(setting, "dnl", macro_deck(setting, "dnl")) as session:
         code, saturated, _ = search.search(session)
-        events = search.run_events(code)
-        time, values = session.transient("run", events, RUN_STOP, [f"v({node})" for node in NODES])
-        window = ring_crossings(time, [values[:, k] for k in range(STAGES)], vdd)
-        shapes = {}
-        for _, k, kind, level, rising, falling in window:
-            shapes[(k, kind)] = (level, rising, falling)
-        if len(shapes) != 2 * STAGES:
-            raise SimulationError(f"dnl: the last period holds {len(shapes)} of the {2 * STAGES} sampler and kind pairs")
-        for k in range(STAGES):
-            session.command(f"alter rforce{k} {FORCE_OHMS}")
+        time, values = session.transient("run", search.run_events(code), RUN_STOP, [f"v({node})" for node in NODES])
+    window = ring_crossings(time, [values[:, k] for k in range(STAGES)], vdd)
+    shapes = {(k, kind): (level, rising, falling) for _, k, kind, level, rising, falling in window}
+    if len(shapes) != 2 * STAGES:
+        raise SimulationError(f"dnl: the last period holds {len(shapes)} of the {2 * STAGES} sampler and kind pairs")
+
+    # the same devices in the same order, the samplers' inputs driven alone
+    body, forcing = ramp_body()
+    with Session(setting, "dnl_ramps", macro_deck(setting, "dnl ramps", forcing, body)) as session:
         effective = effective_crossings(session, code, vdd, shapes)
 
     # a crossing counts as sampled once the clock's midpoint plus the sampler's offset has passed it

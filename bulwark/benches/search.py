@@ -4,11 +4,11 @@ from bulwark import decode, measure, trim
 from bulwark.spice import SimulationError, code_events
 
 START = 1e-9
-SEARCH_SKIP = 4e-9
-SEARCH_PERIODS = 4
+SEARCH_SKIP = 3e-9
+SEARCH_PERIODS = 3
 LSB_SKIP = 40e-9
 LSB_PERIODS = 8
-LONGEST_PERIOD = 5.5e-9
+LONGEST_PERIOD = 5e-9
 
 
 def run_events(code, start=START):
