@@ -150,7 +150,7 @@ class Session:
         self._set_sources(events, reference_on)
         out = self.folder / f"{label}.txt"
         out.unlink(missing_ok=True)
-        lines = [f"save {' '.join(saves)}", f"tran {step} {stop:.6g} 0 {most}", f"wrdata {out} {' '.join(saves)}"]
+        lines = ["delete all", f"save {' '.join(saves)}", f"tran {step} {stop:.6g} 0 {most}", f"wrdata {out} {' '.join(saves)}"]
         text = self.command("\n".join(lines))
         check(f"{self.name}, {label}", text)
         time, values = read(out)
@@ -161,7 +161,8 @@ class Session:
     def operating_point(self, events, nodes, reference_on=None):
         """Node voltages at the operating point that the inputs give at time zero."""
         self._set_sources(events, reference_on)
-        text = self.command("op\n" + "\n".join(f"print v({node})" for node in nodes))
+        probes = " ".join(f"v({node})" for node in nodes)
+        text = self.command(f"delete all\nsave {probes}\nop\n" + "\n".join(f"print v({node})" for node in nodes))
         check(f"{self.name}, operating point", text)
         voltages = {}
         for node in nodes:

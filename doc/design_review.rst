@@ -92,6 +92,151 @@ First review
        measured on the same mismatch sample.
      - Rows dnl and dnl_mismatch (20 samples).
 
+Review of the first transistor cut
+----------------------------------
+
+The second round read the first cut's circuits, benches, measurement code and sign-off configuration,
+ran small operating-point, transient and .noise runs on copies of the circuits, and ran the first cut's
+trim bench at the crossings of the supply and temperature ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - The bias chain gives about 92, 62 and 105 ps of jitter at 1 us at tt, ss and ff, and more current
+       or degeneration cannot close it.
+     - serious
+     - Bias cell: res_high_po filters into MOS capacitors held in strong inversion on both lines, a
+       precharge buffer per line enabled by SETTLE, lines isolated in power-down. Ring diodes of sixteen
+       units.
+     - ``benches/bias_noise.sp`` (.noise estimate at every corner), row stability. The jitter row needs
+       the model bench, which is not built yet.
+   * - 13
+     - No trim reserve at ss, cascodes at 44 mV against 50 mV, diode mismatch and wiring push parts
+       above 130 ps.
+     - serious
+     - Wider DAC range, a faster ring at mid-code, diodes of sixteen units.
+     - Row lsb at six corner and temperature points (trim bench prints the code); ``benches/dac.sp``.
+   * - 14
+     - The START kick depends on what came before START, and the 20 ns conversion started from another
+       history than the others.
+     - serious
+     - Rail keepers hold the rail-side nodes at the rails in reset. Every conversion of the conv bench
+       starts from the same operating point.
+     - ``benches/ring.sp`` (first period after two histories), row linearity.
+   * - 15
+     - SCK rose in 707 ps at ss, the samplers decided about 210 ps after its midpoint, and the counters
+       were cut 1158 ps after SCK. The control bench loaded SCK and RUN lightly.
+     - serious
+     - A local clock buffer in every sampler, CEN taken from the SCK line, the control bench loaded as
+       the macro loads it.
+     - Row function at every corner; conv prints the decision delay and the last counter edge after the
+       sampler clock; ``benches/control.sp``.
+   * - 16
+     - DONE came 4.8 ns after STOP at ss, before a 511 to 512 or 1023 to OVF carry settles.
+     - serious
+     - DONE follows a replica of real toggle stages with their keepers.
+     - ``benches/counter.sp`` reads both carries at DONE at the corner.
+   * - 17
+     - The LSB row read the search's table value from inside the start transient, on a deck without the
+       control, counters or wires.
+     - serious
+     - The search and the LSB run in one ngspice session on the macro's own deck; the LSB is the mean
+       period over 8 periods from 40 ns after START, the table's value printed beside it.
+     - Row lsb (trim bench).
+   * - 18
+     - Outputs were read as bits against VDD/2, so a mid-rail output decoded as a plausible word.
+     - serious
+     - Every output is read below 0.2 or above 0.8 of VDD, and a level between raises an error that
+       names the output.
+     - ``tests/test_measure.py``; rows function and function_typ.
+   * - 19
+     - DNL left out the samplers' dynamic behaviour and the aperture difference of the two crossing kinds.
+     - serious
+     - Each sampler's effective crossing time for both kinds, found by bisection with complementary ramps
+       at the ring's own slopes and crossing voltages against the sampler clock, each test after a
+       decision of the other sense from the last.
+     - Rows dnl and dnl_mismatch; ``tests/test_dnl.py``.
+   * - 20
+     - The quick table fed the ring from an ideal current source and built its instances in another
+       order than the DNL deck.
+     - serious
+     - No quick table. Every command bench runs the search on the macro's own deck, fed by the DAC, and
+       the DNL ramp runs keep the macro's devices and their order.
+     - Rows dnl_mismatch and release.
+   * - 21
+     - A word that needs counter A to have wrapped with OVF clear decoded to the top of the range, and
+       None, NaN or non-integer inputs passed or raised a bare TypeError.
+     - serious
+     - Such words refused; every input of the decoder, the search and the measurements validated with a
+       named error.
+     - ``tests/test_decode.py`` (hand-typed words), ``tests/test_trim.py``, ``tests/test_measure.py``.
+   * - 22
+     - CI took 49 minutes on 8 cores, and 92 minutes with a little other load, with time-outs.
+     - serious
+     - One ngspice session a bench, shorter search windows, the DNL ramps on every sampler at once.
+     - CI's wall time and every bench's time, recorded with each change. The budget of 180 bench
+       core-minutes is not met yet.
+   * - 23
+     - The ring's nodes carried 3 fF of wire, while a straight row returns N14 over about 250 um.
+     - moderate
+     - The layout folds the line so that N14 returns in one stage pitch; the schematic carries 4 fF a
+       node until the extracted ring replaces it.
+     - ``signoff/ring.toml`` (drc, lvs, pex); rows power and dnl.
+   * - 24
+     - Measurement code without known-answer tests, decoder tests built from the decoder's helpers, a
+       fixed 10 uA for IREF in the power figure, pd at code 0 only.
+     - moderate
+     - Known-answer tests; hand-typed decoder words and a ring model of the tests' own; IREF's current
+       from the simulated mirror; pd at codes 0 and 31.
+     - Unit tests; row pd_current.
+   * - 25
+     - With sixteen parallel diode units, gm/I falls to about 13 /V and the filter's kT/C alone exceeds
+       the jitter row.
+     - serious
+     - Diodes as four columns of four units in series, keeping the unit's W/L.
+     - ``benches/bias_noise.sp``.
+   * - 26
+     - The model could not see the filter's Lorentzian noise.
+     - serious
+     - A term of its own in the model, integrated from f = 0 with the exact window.
+     - The model and its tests are not built yet.
+   * - 27
+     - The release chain ran longer than SETTLE, the buffer's static error was unbounded, and final was
+       the tail of the same run.
+     - serious
+     - SETTLE of seven clocks. The release bench starts from discharged lines, takes final from the run's
+       last periods moved to the lines' DC voltages through the ring's Hz per volt, and prints NG - NB and
+       PG - PB at hand-over and at DC.
+     - Row release at every corner; row stability (static error beside the margin).
+   * - 28
+     - Leakage into the 660 kOhm lines at ff and 125 C from clamps and the disabled buffers.
+     - serious
+     - Clamps on the diode nodes, buffer outputs through T-switches.
+     - The release bench's NG - NB at DC at ff; row pd_current.
+   * - 29
+     - READY rose during a search, and the sixth step could change TRIM without SETTLE.
+     - moderate
+     - Wake-up logic, not built yet.
+     - Logic bench, not built yet.
+   * - 30
+     - The CI shares added up to more than 180 core-minutes.
+     - moderate
+     - Shares restated; see finding 22.
+     - CI's wall time, recorded with each change.
+   * - 31
+     - At ss, 1.62 V and 125 C the first cut saturated at code 31 with 155 ps, and the trim range could not
+       carry the ring over the whole supply and temperature range.
+     - serious
+     - The lsb row at -40 and 125 C on every corner; a wider DAC range and a more current-limited ring.
+     - Row lsb at six points; ``make crossings``.
+
 Review of the decoding and counting plan
 ----------------------------------------
 

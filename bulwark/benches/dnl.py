@@ -171,7 +171,9 @@ def effective_crossings(session, code, vdd, shapes):
     reads = [ramps.cycle({k: (group[k], offset) for k in range(STAGES)}) for offset in COARSE]
     time, values = run_ramps(session, code, ramps, "coarse")
     bits = decisions(time, values, vdd, reads)
-    actual = [offset - error for offset, error in zip(COARSE, clock_errors(time, values, vdd, ramps)[1:])]
+    errors = clock_errors(time, values, vdd, ramps)
+    actual = [offset - error for offset, error in zip(COARSE, errors[1:])]
+    delay += float(numpy.median(errors))
     centre = {}
     for kind in KINDS:
         flips = []
@@ -197,7 +199,9 @@ def effective_crossings(session, code, vdd, shapes):
         bits = decisions(time, values, vdd, [test[-1] for test in tests])
         errors = clock_errors(time, values, vdd, ramps)
 
-        # the crossing's offset from the clock that really came, which can move by a few ps
+        # the crossing's offset from the clock that really came, which moves by a few ps with the
+        # inputs' kickback, and the next step planned on the clock's new delay
+        delay += float(numpy.median(errors))
         for (kind, middle, cycle, _), row in zip(tests, bits):
             for k in range(STAGES):
                 bound = bounds[(k, kind)]
