@@ -63,7 +63,10 @@ let alpha = 0
 let gn = 0
 let gp = 0
 let fc = 0
-let ib_ua = 0
+let period12 = 0
+let period20 = 0
+let current12 = 0
+let current20 = 0
 let vs = 0
 let half = 0
 op
@@ -75,16 +78,22 @@ alter vt4 dc = 0
 alter vt2 dc = $&vs
 alter vt3 dc = $&vs
 tran 20p 50n
+let half = v(vdd)[0]/2
 meas tran i12 avg i(vsense) from=0 to=1.5n
 meas tran a12 when v(n0)=$&half rise=3
 meas tran b12 when v(n0)=$&half rise=9
+let const.period12 = (b12 - a12)/6
+let const.current12 = i12
 alter vt3 dc = 0
 alter vt4 dc = $&vs
 tran 20p 50n
+let half = v(vdd)[0]/2
 meas tran i20 avg i(vsense) from=0 to=1.5n
 meas tran a20 when v(n0)=$&half rise=3
 meas tran b20 when v(n0)=$&half rise=9
-let const.alpha = ln((b12 - a12)/(b20 - a20))/ln(i20/i12)
+let const.period20 = (b20 - a20)/6
+let const.current20 = i20
+let const.alpha = ln(period12/period20)/ln(current20/current12)
 alter vt2 dc = 0
 
 * operating point at code 16, gm/I of the starving devices
@@ -106,12 +115,15 @@ let const.fc = corner
 
 * spectra, 20 points a decade from 10 Hz: 1 kHz, 100 kHz and 1 MHz are points 40, 80 and 100
 noise v(line) iref_source dec 20 10 100meg
-setplot noise1
+setplot previous
+set lineplot = $curplot
+noise v(diode) iref_source dec 20 10 100meg
+setplot previous
+set diodeplot = $curplot
+setplot $lineplot
 let line_psd = onoise_spectrum*onoise_spectrum
 let f = real(frequency)
-noise v(diode) iref_source dec 20 10 100meg
-setplot noise1
-let diode_psd = noise3.onoise_spectrum*noise3.onoise_spectrum
+let diode_psd = {$diodeplot}.onoise_spectrum*{$diodeplot}.onoise_spectrum
 
 * chain white and flicker at the diode nodes
 let s1 = diode_psd[80]

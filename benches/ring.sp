@@ -55,9 +55,9 @@ let lsb_ps = 0
 let vs = 0
 op
 let const.vs = v(vdd)
-save v(n0) v(ng) v(pg) v(ib) v(pb)
+save v(vdd) v(n0) v(ng) v(pg) v(ib) v(pb)
 tran 20p 225n
-let half = const.vs/2
+let half = v(vdd)[0]/2
 
 * first run, after the operating point
 meas tran a1 when v(n0)=$&half rise=1 from=2n

@@ -70,6 +70,31 @@ Shared run switches
    98 uA as stage 1 fought its reset device, and after RUN fell the nodes kept crossing for 78 stage
    delays. Every stage has its own run devices.
 
+Ring not current-limited, so the trim lacked authority
+   With the first cut's lvt pMOS inverters (2.52/0.35 um) the ring's frequency followed IB only as
+   IB^0.45 at tt, because the inverters' own gate load and drive set much of each stage delay. A
+   standard pMOS of 3.78/0.15 um and an lvt nMOS of 1.89/0.15 um carry less gate load for their
+   drive, and the stage follows IB^0.55 at tt at about the same power for 125 ps.
+
+Stacked diodes raised the mirror ratio
+   Four units in series need a higher gate voltage than one unit at the same current, because of the
+   body effect on the upper units, so the single-device starving stages ran about 30 % above twelve
+   times IB. The DAC's unit current was lowered to suit.
+
+Still slow at ss and -40 C with twelve units
+   The trim bench saturated at code 31 at ss at both ends of the temperature range (149 ps at code 16
+   at -40 C). At ss, 1.62 V and -40 C the starving devices' overdrive left too little headroom, and
+   adding current barely helped (the frequency followed IB^0.3). Starving devices of 18 units run at
+   a lower overdrive for the same frequency, and at ss and -40 C the ring reaches 125 ps at code 26.
+   The slowest condition is now ss at -40 C, not at 125 C, and the fastest ff and tt at 125 C.
+
+First periods after START no longer long
+   Weak keepers now hold each stage's rail-side nodes at the rails in reset, except the pmos keeper of
+   stage 1, the one stage that disagrees with the reset pattern. START then moves no rail node and
+   the first period matches the steady one within 0.01 % after the operating point and after 100 ns
+   of reset following a run, at tt, ss and ff (``benches/ring.sp``). The keepers are released in
+   power-down.
+
 Sampler
 -------
 
@@ -179,3 +204,51 @@ Slow release with the cascode bias parked at VDD
 Release limited by unit gate area
    The mirror gate slews through about 1 V on 10 uA into 75 unit gates, so units of L = 2.5 um gave
    68 ns at ff. Units are 0.42/2 um, which trades noise and matching area for release time.
+
+Trim range too narrow for the current-limited ring
+   Once the ring followed IB more closely, the first cut's DAC (24 units of 0.5 uA) put the fast hot
+   corners at code 2 and the slow cold one near the top. The base is 27 units of 0.28 uA (a 5.6 uA
+   copy of IREF into the 20-unit reference), which keeps the largest step under 3 % in frequency and
+   puts every corner and temperature end between codes 3 and 28 (trim bench).
+
+Bias
+----
+
+Line charged too slowly through single-device switches
+   A T-switch of two pmos devices starved the line while it was still low: at tt the line rose at
+   about 6 V/us and was 200 mV short at the hand-over. Each switch is a transmission gate, and the
+   line now reaches the diode's voltage within SETTLE at tt.
+
+Buffer bias too slow once the cascodes were long
+   Cascodes of 2 and 4 um, added for gain, put about 25 pF on the cascode bias nodes, which their
+   120 uA branches took several hundred ns to charge, so the lines were still 0.9 V short at the
+   hand-over. The cascodes are 1 to 2 um long and the bias branches carry 120 uA at tt.
+
+Low-voltage cascode mirror in triode at ff
+   With lvt devices the pbias buffer's mirror had too low a threshold at ff and 125 C for its own
+   cascode, which fell into triode and left 15 to 65 mV of static error. The mirror uses standard
+   devices. The pbias buffer still shows 1.3 to 1.9 mV of static error (``benches/stability.sp``),
+   above the 0.5 mV budget, while the nbias buffer shows 0.39 to 0.44 mV.
+
+Loop gain read across the filter resistor
+   With the loop opened at the buffer's feedback input, the loop gain came out negative at low
+   frequency, because the line also returns to the buffer's other input, the diode node, through the
+   filter resistor. The stability bench cuts the loop at the buffer's output, ahead of both paths,
+   and combines a voltage and a current injection there.
+
+Phase margin of 57 degrees at ss
+   The T-switch's resistance flattened the loop gain near 10 dB above the line's pole, so the nbias
+   loop crossed unity at 466 MHz at ss among the buffer's parasitic poles. Two 3.4 pF capacitors on
+   each buffer's output roll the loop off first, which gives 95 to 109 degrees at tt, ss and ff.
+
+Buffers leaked 11 uA in power-down
+   The buffers' wide lvt devices leaked about 11 uA at ff and 125 C with their gates parked, and the
+   macro drew 12 uA in power-down (pd bench). The buffers and their bias run from an hvt header that
+   SETTLE turns on, and the macro draws 1.8 uA.
+
+Jitter of the bias chain above target, not fixed
+   The bias noise bench gives 34, 35 and 41 ps at 1 us at tt, ss and ff, against 22 ps at tt and
+   30 ps at every corner. The filtered plateau of the relative current PSD is 3 to 6e-13 /Hz, of
+   which the resistors' noise frozen on the lines is about half, since the starving devices run at
+   gm/I of 5 to 6.6 /V rather than 4, and the ring's trim exponent is 0.48 to 0.73. The next attempts
+   are a lower-noise DAC unit and a larger line capacitor.

@@ -61,7 +61,7 @@ xcomp1 OUT VSS bias_ncap
 .ends
 
 * folded cascode buffer for the pbias line, pmos inputs
-.subckt bias_pbuffer VDD VSS ENABLEB IN FB OUT NFOLD PFOLD NCASC PMCASC
+.subckt bias_pbuffer VDD VMIRROR VSS ENABLE ENABLEB IN FB OUT NFOLD PFOLD NCASC PMCASC
 xtail_0 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ 1200 uA at tt: slews 40 pF through 1 V in about 40 ns
 xtail_1 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 2 of 4
 xtail_2 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 3 of 4
@@ -159,26 +159,27 @@ xmcascode2_30 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=
 xmcascode2_31 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 32 of 34
 xmcascode2_32 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 33 of 34
 xmcascode2_33 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 34 of 34
-xmirror1_0 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ standard threshold: the lvt device's is too low for this mirror at ff
-xmirror1_1 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
-xmirror1_2 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
-xmirror1_3 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
-xmirror1_4 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
-xmirror1_5 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
-xmirror1_6 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
-xmirror1_7 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
-xmirror1_8 high1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
-xmirror2_0 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ standard threshold: the lvt device's is too low for this mirror at ff
-xmirror2_1 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
-xmirror2_2 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
-xmirror2_3 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
-xmirror2_4 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
-xmirror2_5 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
-xmirror2_6 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
-xmirror2_7 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
-xmirror2_8 high2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
-xcomp0 OUT VDD bias_pcap
-xcomp1 OUT VDD bias_pcap
+xmirror1_0 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ standard threshold: the lvt device's is too low for this mirror at ff
+xmirror1_1 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
+xmirror1_2 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
+xmirror1_3 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
+xmirror1_4 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
+xmirror1_5 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
+xmirror1_6 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
+xmirror1_7 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
+xmirror1_8 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
+xmirror2_0 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ standard threshold: the lvt device's is too low for this mirror at ff
+xmirror2_1 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
+xmirror2_2 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
+xmirror2_3 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
+xmirror2_4 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
+xmirror2_5 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
+xmirror2_6 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
+xmirror2_7 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
+xmirror2_8 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
+xcomp0 OUT VMIRROR bias_pcap
+xcomp1 OUT VMIRROR bias_pcap
+xpark_mirror mirror ENABLE VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the mirror off
 .ends
 
 * buffer bias from the nbias diode, 120 uA a branch at tt
@@ -267,10 +268,20 @@ xnen enable enableb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 cw_enable enable VSS 20f $ wire estimate
 cw_enableb enableb VSS 20f $ wire estimate
 
+* supply switch
+* The buffers' wide lvt devices leak about 11 uA at ff and 125 C with their gates parked, so
+* the buffers and their bias run from a switched supply.
+xheader_0 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ about 30 mV at the buffers' 4 mA; hvt for its own leakage
+xheader_1 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 2 of 5
+xheader_2 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 3 of 5
+xheader_3 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 4 of 5
+xheader_4 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 5 of 5
+cw_supply supply VSS 50f $ wire estimate
+
 * buffers, in unity gain
-xreference VDD VSS enable enableb NB nfold pfold ncasc pcasc pmcasc bias_reference
-xnbuffer VDD VSS enable NB nout nout nfold pfold ncasc pcasc bias_nbuffer
-xpbuffer VDD VSS enableb PB pout pout nfold pfold ncasc pmcasc bias_pbuffer
+xreference supply VSS enable enableb NB nfold pfold ncasc pcasc pmcasc bias_reference
+xnbuffer supply VSS enable NB nout nout nfold pfold ncasc pcasc bias_nbuffer
+xpbuffer supply supply VSS enable enableb PB pout pout nfold pfold ncasc pmcasc bias_pbuffer
 xnswitch VDD VSS enable enableb nout NB NG bias_nswitch
 xpswitch VDD VSS enable enableb pout PB PG bias_pswitch
 

@@ -63,17 +63,15 @@ cw_pcascode pcascode VSS 15f $ wire estimate
 * The cascode bias is parked at VSS, not VDD, because the bias diode then recharges it
 * at once on release. The units are off anyway with pbias at VDD.
 
-* base, 30 units
-* The base keeps the largest step, at code 0 and the fast cold corner, under 3 % in frequency.
+* base, 27 units
+* The base keeps the largest step under 3 % in frequency and centres the fast hot and slow cold
+* corners in the code range.
 xbase0 VDD pbias pcascode IB dac_octet
 xbase1 VDD pbias pcascode IB dac_octet
 xbase2 VDD pbias pcascode IB dac_octet
 xbase3_0 VDD pbias pcascode IB dac_cell
 xbase3_1 VDD pbias pcascode IB dac_cell
 xbase3_2 VDD pbias pcascode IB dac_cell
-xbase3_3 VDD pbias pcascode IB dac_cell
-xbase3_4 VDD pbias pcascode IB dac_cell
-xbase3_5 VDD pbias pcascode IB dac_cell
 
 * bit 0, 1 unit
 xpass0 gate0 T0 pcascode VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, static
