@@ -227,8 +227,9 @@ Buffer bias too slow once the cascodes were long
 Low-voltage cascode mirror in triode at ff
    With lvt devices the pbias buffer's mirror had too low a threshold at ff and 125 C for its own
    cascode, which fell into triode and left 15 to 65 mV of static error. The mirror uses standard
-   devices. The pbias buffer still shows 1.3 to 1.9 mV of static error (``benches/stability.sp``),
-   above the 0.5 mV budget, while the nbias buffer shows 0.39 to 0.44 mV.
+   devices. The pbias buffer still shows 1.3 to 1.9 mV of static error in the stability bench, and
+   1.8 to 4.2 mV in the bias cell, whose supply switch takes some of its headroom. That is above the
+   0.5 mV budget, while the nbias buffer shows 0.39 to 0.49 mV.
 
 Loop gain read across the filter resistor
    With the loop opened at the buffer's feedback input, the loop gain came out negative at low
@@ -247,8 +248,21 @@ Buffers leaked 11 uA in power-down
    SETTLE turns on, and the macro draws 1.8 uA.
 
 Jitter of the bias chain above target, not fixed
-   The bias noise bench gives 34, 35 and 41 ps at 1 us at tt, ss and ff, against 22 ps at tt and
+   The bias noise bench gives 37, 35 and 41 ps at 1 us at tt, ss and ff, against 22 ps at tt and
    30 ps at every corner. The filtered plateau of the relative current PSD is 3 to 6e-13 /Hz, of
    which the resistors' noise frozen on the lines is about half, since the starving devices run at
-   gm/I of 5 to 6.6 /V rather than 4, and the ring's trim exponent is 0.48 to 0.73. The next attempts
+   gm/I of 3.6 to 6.6 /V rather than 4, and the ring's trim exponent is 0.48 to 0.73. The next attempts
    are a lower-noise DAC unit and a larger line capacitor.
+
+Active power above the 0.63 mW budget, not fixed
+   One 180 ns conversion of the whole macro at tt and code 8 draws 0.642 mW with 4 fF of wire on each
+   ring node, against 0.63 mW before extraction (0.673 mW in the first cut). The bias branches carry
+   twice IB and the ring most of the rest. The next attempts are a pbias branch at half the current,
+   with a longer stack for the same gate area, and a smaller inverter pmos.
+
+Hand-over late at tt, not fixed
+   In a release run of the dac, ring and bias cell at tt and code 16 (IREF on as PD falls, SETTLE for
+   219 ns), the nbias line is still 9.8 mV short 180 ns after PD falls and 1.4 mV short at the
+   hand-over, and the pbias line 0.7 mV. The DAC alone takes 78 to 92 ns to come within 1 %
+   (``benches/dac.sp``), against 40 to 60 ns in the release budget. The release bench of the command
+   benches does not yet include the bias cell.
