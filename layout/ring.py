@@ -32,7 +32,7 @@ STAGE = [
 # must not overlap in height. The reset and tap-enable lanes reach their met3
 # rows through short stubs, and the empty places keep the node tracks apart.
 STAGE_TRACKS = [["VDD", "VSS", "IN", "RESETB", "RESET"], ["TAPEN"], ["OUT"], [],
-                ["tapb"], ["prail", "pupper", "nlower", "nrail"], ["TAP"]]
+                ["prail", "pupper", "nlower", "nrail"], ["tapb"], ["TAP"]]
 
 # nets whose pieces above and below the nwell edge each reach their own met3 row
 SPLIT_NETS = {"tapen"}
@@ -116,7 +116,7 @@ TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 TRACK_MARGIN = 0.45
 BRIDGE = 1.6
-ROW_GAP = 0.1
+ROW_GAP = 0.0
 CHANNEL = 1.2
 WIRE = 0.34
 SERIES_GAP = 0.21
@@ -332,7 +332,7 @@ class Column:
             # implant stripes span the column, so a band keeps one model
             assert dev[1] == row[0][1], f"{dev[0]} is not a {row[0][1]}"
             if len(row) > 1 and dev[6] in self.track_x:
-                x = max(x, self.track_x[dev[6]] - 0.5)
+                x = max(x, self.track_x[dev[6]] - 0.68)
             x += self.add(dev, y, mirror, x) + ROW_GAP
         self.width = max(self.width, x - ROW_GAP)
         return max(band_height(dev[2], dev[4]) for dev in row)
