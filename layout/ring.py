@@ -443,8 +443,11 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails,
     def mark(net, y, kind):
         piece = (net, y > 0 if net in split else None)
         points.setdefault(piece, []).append((y, kind))
-    for net, generic, y0, y1, x0, x1 in lanes:
-        if net in x_of:
+    # a lane joined to its neighbour nearer the nwell edge needs no via
+    joined = {id(b if abs(b[2]) > abs(a[2]) else a) for a, b in pairs}
+    for lane in lanes:
+        net, generic, y0, y1, x0, x1 = lane
+        if net in x_of and id(lane) not in joined:
             mark(net, (y0 + y1) / 2, "via")
     for net, y, *kind in extra:
         mark(net, y, kind[0] if kind else "via2")
