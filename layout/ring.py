@@ -119,6 +119,7 @@ BRIDGE = 1.6
 ROW_GAP = 0.0
 CHANNEL = 1.2
 WIRE = 0.34
+END_WIRE = 2.0
 SERIES_GAP = 0.21
 
 
@@ -595,9 +596,13 @@ def ring():
         return all(b + 0.63 <= c or d + 0.63 <= a
                    for j, c, d in runs[wire_channel(k)] if j != k)
 
-    # a short wire grows a stub past one of its ends, where the channel is free
+    # a short wire grows a stub past one of its ends, where the channel is free;
+    # the two nodes that turn at the ends of the line have no stage beyond them
+    # and get END_WIRE more
     for k, a, b in wires:
         extend = longest - (b - a)
+        if k in (STAGES // 2, STAGES - 1):
+            extend += END_WIRE
         if clear(k, a, b + extend):
             b += extend
         else:
