@@ -30,7 +30,8 @@ STAGE = [
 
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
 # must not overlap in height. The reset and tap-enable lanes reach their met3
-# rows through short stubs, and the empty places keep the node tracks apart.
+# rows through short stubs, the input shares the rail track, whose pieces end
+# beyond the inverters, and the empty place keeps the output track apart.
 STAGE_TRACKS = [["VDD", "VSS", "IN", "RESETB", "RESET"], ["TAPEN"], ["OUT"], [],
                 ["prail", "pupper", "nlower", "nrail"], ["tapb"], ["TAP"]]
 
@@ -116,7 +117,6 @@ TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 TRACK_MARGIN = 0.45
 BRIDGE = 1.6
-ROW_GAP = 0.0
 CHANNEL = 1.2
 WIRE = 0.34
 END_WIRE = 2.0
@@ -326,7 +326,8 @@ class Column:
         """Devices side by side in one band; returns the band's height.
 
         A device beside others starts where its gate contact comes to lie
-        beside its gate track, or right of its neighbour if that is farther.
+        just left of its gate track, or where its neighbour ends if that is
+        farther; the devices' own margins keep them apart.
         """
         x = 0.0
         for dev in row:
@@ -334,8 +335,8 @@ class Column:
             assert dev[1] == row[0][1], f"{dev[0]} is not a {row[0][1]}"
             if len(row) > 1 and dev[6] in self.track_x:
                 x = max(x, self.track_x[dev[6]] - 0.68)
-            x += self.add(dev, y, mirror, x) + ROW_GAP
-        self.width = max(self.width, x - ROW_GAP)
+            x += self.add(dev, y, mirror, x)
+        self.width = max(self.width, x)
         return max(band_height(dev[2], dev[4]) for dev in row)
 
     def add(self, dev, y, mirror, x=0.0, series=1, tie=None):
@@ -503,7 +504,7 @@ def slot(k):
 
 
 def wire_channel(k):
-    """Met3 row of the node that stage k drives."""
+    """Met4 channel of the node that stage k drives."""
     return CHANNEL if k < STAGES // 2 else -CHANNEL
 
 
