@@ -77,22 +77,48 @@ Node wiring five times the estimate
    The first drawn ring carried 16.5 fF of wiring on every node against the schematic's 3 fF, because
    every met1 lane spanned the whole stage and the node tracks ran beside the tap tracks and across the
    tap and reset bands between the inverters and the nwell edge. Lanes now reach only from their
-   contacts to their track, an empty place keeps each node track from its neighbours, and the inverters
-   stand next to the nwell edge, so the input track spans two bands. The node wires run on met4, above
-   the met2 tracks that they cross, and the tap gates that the node drives have their contact beside
-   the node track. That gives 7.4 fF per node (``build/extracted/ring.spice``), with about 13 uW of
-   ring power for each fF.
+   contacts to their track, and the inverters stand next to the nwell edge, so the input track spans
+   two bands. The node wires run on met4, above the met2 tracks that they cross. That gave 7.4 fF per
+   node, with about 13 uW of ring power for each fF.
+
+Node track across four bands
+   With the keepers and the new inverter sizes the nodes carried 7.6 fF. The output track still
+   crossed a reset band and a tap band on each side, ran 12.6 um between its end vias, and had the
+   tap-enable track 1 um beside it over its whole length (0.75 fF). Each reset device now shares its
+   band with the tap gate's input device, so every device on a node lies in the two bands next to the
+   nwell edge and the output track is 7.8 um long. The reset and tap-enable lanes reach their met3
+   rows (one tap-enable row on each side of the edge) through short stubs in place of tracks, and the
+   input track shares its place with the rail track, whose pieces end beyond the inverters. The stage
+   needs seven tracks in place of ten, so the pitch is 3.9 um and each node wire 6.8 um. A lane joined
+   to its neighbour nearer the edge gets no via, so the output track ends at the reset devices. That
+   gives 5.9 fF per node (``build/extracted/ring.spice``).
+
+   The rest is mostly the devices' own contacts. Without li and poly the node carries 3.7 fF, and the
+   two tap gate inputs alone (gate bar, contact and lane) cost 0.9 fF. More fingers on the inverters
+   shorten the output track but add more poly and li than they save (4 fingers on the pMOS inverter
+   gave 0.3 fF more).
 
 Tap nets on tracks across the whole stage
    Every tap gate switches in every period while the count enable is high, and its inner and output
    nets ran on met2 tracks from the top of the stage to the bottom, with 10.4 and 10.8 fF of wiring.
-   The tap gates stand next to the reset devices, the inner and output tracks have quiet neighbours,
-   and the tap gate's pMOS devices share one band, which gives 6.7 and 3.5 fF.
+   The tap gates stand next to the reset devices and their pMOS and nMOS devices share bands, which
+   gives 4.4 and 2.9 fF.
 
 Nodes 8 to 13 heavier than nodes 0 to 6
    The reset line ran on met3 0.8 um from the lower node channel and added 0.7 fF to the nodes on it.
-   The reset and reset-bar lines now sit at mirror heights about the nwell edge, and the nodes agree
-   within 0.5 %. N7 and N14, whose wires end at the ends of the line, are still 6 % and 3 % lighter.
+   The node channels are now 1.2 um from the nwell edge and no met3 row lies near them, and the nodes
+   agree within 1 %. N7 and N14, whose wires turn at the ends of the line where no stage lies beyond
+   them, were 3 % lighter. Their wires are 2 um longer than the others.
+
+Implant slivers where the end columns meet the line
+   The bias columns' implants spanned their end column and met the stage implants at the line's ends
+   at other heights, which left nsdm pieces narrower than 0.38 um. The end columns' implants stop
+   0.2 um beyond their devices.
+
+Jumps through full end columns
+   The run and enable lines dropped to met1 beside the control column and crossed the end column on
+   met1, which the diode columns now fill. The jumps cross on met3 and drop to met1 at the end
+   column's inner edge, beside the line.
 
 LVS against ideal capacitors
    signoff refuses a schematic with ideal elements, and ``spice/ring.spice`` holds its wire estimates as

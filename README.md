@@ -91,30 +91,34 @@ periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266
 ## Ring layout
 
 `layout/ring.py` draws the ring with gdstk from tables of devices at the top of the script, so a change
-of the schematic is a change of a table row. A stage is a column of bands, mostly one device to a band,
-with the pMOS devices above the lower edge of the nwell and the nMOS devices below it, every gate toward
-that edge. The inverters stand next to that edge so that each node's tracks stay short, and the tap
-gate's pMOS devices share one band, as do its two nMOS devices at the rail. Sources, gates and drains
-reach horizontal met1 lanes. The lanes of the run gates and of the starving gates (PG, NG) run along the
-whole line, and the other nets of a stage join on its vertical met2 tracks. The fifteen stages stand in
-one line in the order 0, 14, 1, 13, 2, 12, ... 7, with the returning stages 8 to 14 mirrored, so every
-node runs on met4 from its stage over one neighbour to the next stage, N14 back to stage 0 included.
-Every node wire is drawn to the same length, and the two shortest ones (N7 and N14, at the ends of the
-line) get a stub to reach it.
+of the schematic is a change of a table row. A stage is a column of bands, with the pMOS devices above
+the lower edge of the nwell and the nMOS devices below it, every gate toward that edge. The inverters
+stand next to the edge, and on each side the reset device shares the next band with the tap gate's
+input device, so every device on a node lies in the two bands beside the edge. The rail keepers stand
+at the rails, beyond the run devices. Sources, gates and drains reach horizontal met1 lanes. The lanes
+of the keeper lines, the run gates and the starving gates run along the whole line, and the other nets
+of a stage join on its seven vertical met2 tracks. The reset and tap-enable lanes reach their met3 rows
+through short stubs. A gate that a stage ties to a rail (the reset device that the stage does not use,
+and the pMOS keeper of stage 1) is tied to its own source in li.
 
-The bias diodes stand at both ends of the starving rows, each with a dummy finger of the starving
-device outside it. The pMOS diode is split in halves, one at each end, so that its centre is the line's
-centre. The nMOS diode and its mirror are single 0.5 um units, which can't be split, so they stand
-stacked as a matched pair at the left end. The devices that the stages share (run, tap-enable and reset
-drivers, power-down clamps) stand in pairs in a column left of the line.
+The fifteen stages stand in one line at a pitch of 3.9 um in the order 0, 14, 1, 13, 2, 12, ... 7,
+with the returning stages 8 to 14 mirrored, so every node runs on met4 from its stage over one
+neighbour to the next stage, N14 back to stage 0 included. Every node wire is drawn to the same length,
+and N7 and N14, which turn at the ends of the line, 2 um longer.
+
+Each diode column (four units in series on one diffusion) is a band of its own in the end columns,
+between two dummies tied to the rail. The eight columns of the nMOS diode and its mirror stand at the
+left end, from the nwell edge down, in the order A B B A A B B A (A the diode, B the mirror). The four
+columns of the pMOS diode stand two at each end, so that its centre is the line's centre. The shared
+devices, the keeper-line driver among them, stand in a column left of the line.
 
 | Figure | Value |
 |---|---|
-| Size | 105.3 x 37.6 um |
-| Wiring capacitance of each node, Magic, coupling included | 7.4 fF (N7 7.0 fF, N14 7.2 fF), against 3 fF estimated in the schematic |
-| Wiring capacitance of each tap's inner and output nets | 6.7 fF and 3.5 fF |
+| Size | 87.7 x 42.4 um |
+| Wiring capacitance of each node, Magic, coupling included | 5.91 to 5.96 fF, against 4 fF estimated in the schematic |
+| Wiring capacitance of each tap's inner and output nets | 4.4 fF and 2.9 fF |
 | DRC, KLayout deck and Magic's full rules | clean |
-| LVS, netgen through signoff | 229 devices and 28 ports match |
+| LVS, netgen through signoff | 310 devices and 28 ports match |
 
 LVS compares the layout with the schematic less its wire-estimate capacitors, which `make layout`
 writes to `build/layout/ring_lvs.spice`, because signoff refuses ideal elements.
