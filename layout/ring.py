@@ -113,6 +113,7 @@ CONTACT = 0.17
 DEVICE_X = 0.6
 LANE = 0.29
 GAP = 0.14
+EDGE = 0.53
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 TRACK_MARGIN = 0.45
@@ -305,11 +306,11 @@ class Column:
         self.band_y = {}
         self.width = 0.0
         rows = [row if isinstance(row, list) else [row] for row in devices]
-        y = 0.65 + GAP
+        y = EDGE + GAP
         for row in reversed([r for r in rows if r[0][1].startswith("pfet")]):
             y += self.add_row(row, y, False) + GAP
         self.p_top = y - GAP
-        y = -0.65 - GAP
+        y = -EDGE - GAP
         for row in [r for r in rows if r[0][1].startswith("nfet")]:
             height = max(band_height(dev[2], dev[4]) for dev in row)
             self.add_row(row, y - height, True)
@@ -318,8 +319,8 @@ class Column:
         # the ties along the nwell edge reach the rail tracks of the columns
         # that ask for them
         if strips:
-            self.lanes.append(("VDD", 0.36, 0.65, None, None))
-            self.lanes.append(("VSS", -0.65, -0.36, None, None))
+            self.lanes.append(("VDD", EDGE - LANE, EDGE, None, None))
+            self.lanes.append(("VSS", -EDGE, LANE - EDGE, None, None))
         self.lanes.sort(key=lambda lane: lane[1])
 
     def add_row(self, row, y, mirror):
@@ -366,7 +367,7 @@ class Column:
             rail = "VDD" if up else "VSS"
             dummy = ("dummy", model, w, l, 1, rail, rail, rail)
             height = band_height(w, 1)
-            y = 0.65 + GAP if up else -0.65 - GAP - height
+            y = EDGE + GAP if up else -EDGE - GAP - height
             for name, drain, gate, source in columns:
                 # the source takes the lane that the dummies are tied to
                 unit = (name, model, w, l, 1) + (
@@ -535,8 +536,8 @@ def ring():
     rails = (rail_top + 0.205, rail_bottom + 0.205)
     tap_strip(top, "n", control_x, right, rail_top, True)
     tap_strip(top, "p", control_x, right, rail_bottom, True)
-    tap_strip(top, "n", control_x, right, 0.30, False)
-    tap_strip(top, "p", control_x, right, -0.71, False)
+    tap_strip(top, "n", control_x, right, EDGE - 0.35, False)
+    tap_strip(top, "p", control_x, right, 0.35 - 0.41 - EDGE, False)
     top.box("nwell", control_x - 0.3, 0.0, right + 0.3, rail_top + 0.71)
 
     # met3 rows for the shared lines and four jumps, beside the met3 pads of
