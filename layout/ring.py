@@ -78,6 +78,10 @@ CONTROL_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"], ["PD"], ["pdb"], ["RUN"],
                   ["resetb"], ["reset"], ["keepb"], ["keep"]]
 CONTROL_PORTS = ["PB", "NB", "PD", "RUN", "CEN", "RST"]
 
+# stage devices that get a dummy finger beyond each end of the line, as far
+# from the line as their own diffusion lies from their column's edge
+LINE_END_DUMMIES = ["pstarve", "nstarve"]
+
 # bias diodes, each a set of columns of UNITS devices in series, one column to
 # a band in the end columns, listed from the nwell edge outward as (name,
 # drain, gate, source) for the left and the right end. The n diode's columns
@@ -384,6 +388,28 @@ class Column:
         column.lanes.sort(key=lambda lane: lane[1])
         return column
 
+    @classmethod
+    def line_end(cls, stage):
+        """Dummy fingers at the heights of the stage's bands, right-aligned."""
+        column = cls([])
+        rows = {dev[0]: dev for row in STAGE
+                for dev in (row if isinstance(row, list) else [row])}
+        dummies = []
+        for name in LINE_END_DUMMIES:
+            model, w, l, fingers = rows[name][1:5]
+            rail = "VDD" if model.startswith("pfet") else "VSS"
+            dummies.append((f"{name}_dummy", model, finger_width(w, fingers), l,
+                            1, rail, rail, rail))
+        diffusion = {dev[0]: DEVICE_X + dev[3] + 2 * 0.06 + CONTACT + 0.29
+                     for dev in dummies}
+        column.width = max(diffusion.values()) + DEVICE_X
+        for dev, name in zip(dummies, LINE_END_DUMMIES):
+            y, mirror = stage.band_y[name]
+            column.add(dev, y, mirror, column.width - DEVICE_X - diffusion[dev[0]],
+                       tie="all")
+        column.lanes.sort(key=lambda lane: lane[1])
+        return column
+
     def lane_y(self, net):
         return [(lane[1] + lane[2]) / 2 for lane in self.lanes if lane[0] == net]
 
@@ -525,10 +551,13 @@ def ring():
     end_tracks = [(TRACK_MARGIN, BIAS_TRACKS[0])] + [
         (end_width - TRACK_MARGIN - (len(BIAS_TRACKS) - 1 - i) * TRACK_PITCH, group)
         for i, group in enumerate(BIAS_TRACKS) if i > 0]
+    dummies = Column.line_end(stage)
+    dummy_width = ceil_to(dummies.width, 0.1)
     line_right = STAGES * pitch
-    bridge_x = -end_width
+    end_x = -dummy_width - end_width
+    bridge_x = end_x
     control_x = bridge_x - BRIDGE - control_width
-    right = line_right + end_width
+    right = line_right + dummy_width + end_width
 
     # rails, ties and well
     rail_top = max(stage.p_top, control.p_top) + GAP
@@ -623,17 +652,24 @@ def ring():
                               set(), extra, rails)
         span = end.width + 0.2
         if side == 0:
-            top.place(d, dx=-end_width, width=end_width, span=span)
+            top.place(d, dx=end_x, width=end_width, span=span)
         else:
-            top.place(d, dx=line_right, width=end_width, mirror=True, span=span)
+            top.place(d, dx=line_right + dummy_width, width=end_width,
+                      mirror=True, span=span)
     # a bias line reaches the farthest end that uses it
     bias_x = {}
     for x, group in end_tracks[1:]:
         for net in group:
             if ends[0].lane_y(net):
-                bias_x[net] = x - end_width
+                bias_x[net] = end_x + x
             if ends[1].lane_y(net):
-                bias_x[net] = line_right + end_width - x
+                bias_x[net] = right - x
+
+    # dummy fingers beyond the line's ends
+    d, x_of = draw_column(dummies, dummy_width, identity, [["VDD", "VSS"]],
+                          set(), [], rails)
+    top.place(d, dx=-dummy_width, width=dummy_width)
+    top.place(d, dx=line_right, width=dummy_width, mirror=True)
 
     # shared devices
     extra = buses + list(jump_y.items())
@@ -650,7 +686,7 @@ def ring():
         top.box("met3", control_x + x_of[net] - 0.165, y - WIRE / 2,
                 stop + 0.165, y + WIRE / 2)
     for net, y in jump_y.items():
-        x = end_tracks[-1][0] - end_width
+        x = end_x + end_tracks[-1][0]
         top.box("met1", x - 0.16, y - LANE / 2, 0.0, y + LANE / 2)
         top.box("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
         via1(top, x, y)
