@@ -90,8 +90,9 @@ Node track across four bands
    rows (one tap-enable row on each side of the edge) through short stubs in place of tracks, and the
    input track shares its place with the rail track, whose pieces end beyond the inverters. The stage
    needs seven tracks in place of ten, so the pitch is 3.9 um and each node wire 6.8 um. A lane joined
-   to its neighbour nearer the edge gets no via, so the output track ends at the reset devices. That
-   gives 5.9 fF per node (``build/extracted/ring.spice``).
+   to its neighbour nearer the edge gets no via, so the output track ends at the reset devices, and
+   the ties along the nwell edge sit at the well's enclosure rule. That gives 5.9 fF per node
+   (``build/extracted/ring.spice``).
 
    The rest is mostly the devices' own contacts. Without li and poly the node carries 3.7 fF, and the
    two tap gate inputs alone (gate bar, contact and lane) cost 0.9 fF. More fingers on the inverters
@@ -102,7 +103,7 @@ Tap nets on tracks across the whole stage
    Every tap gate switches in every period while the count enable is high, and its inner and output
    nets ran on met2 tracks from the top of the stage to the bottom, with 10.4 and 10.8 fF of wiring.
    The tap gates stand next to the reset devices and their pMOS and nMOS devices share bands, which
-   gives 4.4 and 2.9 fF.
+   gives 4.3 and 2.8 fF.
 
 Nodes 8 to 13 heavier than nodes 0 to 6
    The reset line ran on met3 0.8 um from the lower node channel and added 0.7 fF to the nodes on it.
