@@ -108,8 +108,8 @@ Tap nets on tracks across the whole stage
 Nodes 8 to 13 heavier than nodes 0 to 6
    The reset line ran on met3 0.8 um from the lower node channel and added 0.7 fF to the nodes on it.
    The node channels are now 1.2 um from the nwell edge and no met3 row lies near them, and the nodes
-   agree within 1 %. N7 and N14, whose wires turn at the ends of the line where no stage lies beyond
-   them, were 3 % lighter. Their wires are 2 um longer than the others.
+   agree within 0.5 %. N7 and N14, whose wires turn at the ends of the line where no stage lies beyond
+   them, were 3 % lighter, and N0 and N6 1 %. Their wires are 0.6 to 2.6 um longer than the others.
 
 Implant slivers where the end columns meet the line
    The bias columns' implants spanned their end column and met the stage implants at the line's ends

@@ -124,7 +124,7 @@ TRACK_MARGIN = 0.45
 BRIDGE = 1.6
 CHANNEL = 1.2
 WIRE = 0.34
-END_WIRE = 2.0
+WIRE_TRIM = {0: 0.6, 6: 0.6, 7: 2.0, 14: 2.6}
 SERIES_GAP = 0.21
 
 
@@ -628,12 +628,10 @@ def ring():
                    for j, c, d in runs[wire_channel(k)] if j != k)
 
     # a short wire grows a stub past one of its ends, where the channel is free;
-    # the two nodes that turn at the ends of the line have no stage beyond them
-    # and get END_WIRE more
+    # the nodes near the ends of the line see less of their neighbours and get
+    # WIRE_TRIM more, set from the extracted netlist
     for k, a, b in wires:
-        extend = longest - (b - a)
-        if k in (STAGES // 2, STAGES - 1):
-            extend += END_WIRE
+        extend = longest - (b - a) + WIRE_TRIM.get(k, 0.0)
         if clear(k, a, b + extend):
             b += extend
         else:

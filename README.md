@@ -104,7 +104,8 @@ and the pMOS keeper of stage 1) is tied to its own source in li.
 The fifteen stages stand in one line at a pitch of 3.9 um in the order 0, 14, 1, 13, 2, 12, ... 7,
 with the returning stages 8 to 14 mirrored, so every node runs on met4 from its stage over one
 neighbour to the next stage, N14 back to stage 0 included. Every node wire is drawn to the same length,
-and N7 and N14, which turn at the ends of the line, 2 um longer. Beyond each end of the line a dummy
+and the nodes near the ends of the line, which see less of their neighbours, get 0.6 to 2.6 um more
+(`WIRE_TRIM`, set from the extracted netlist). Beyond each end of the line a dummy
 finger of each starving device stands as far from the line as a stage's own device stands from the
 edge of its column.
 
@@ -117,7 +118,7 @@ devices, the keeper-line driver among them, stand in a column left of the line.
 | Figure | Value |
 |---|---|
 | Size | 92.1 x 42.2 um |
-| Wiring capacitance of each node, Magic, coupling included | 5.85 to 5.90 fF, against 4 fF estimated in the schematic |
+| Wiring capacitance of each node, Magic, coupling included | 5.88 to 5.91 fF, against 4 fF estimated in the schematic |
 | Wiring capacitance of each tap's inner and output nets | 4.3 fF and 2.8 fF |
 | DRC, KLayout deck and Magic's full rules | clean |
 | LVS, netgen through signoff | 310 devices and 28 ports match |
