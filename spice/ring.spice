@@ -51,8 +51,8 @@ xunit3 mid2 G S B sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.319 as=0.319 pd=
 .subckt ring VDD VSS PD IB RUN RST CEN NB PB NG PG N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 CKA CKB
 
 * bias diodes
-* Each diode is four columns of four units in series: the same W/L as one unit, so gm/I stays
-* near 4 /V, with sixteen times the gate area for flicker noise.
+* Each diode is four columns of four units in series: the W/L of one unit, so the starving devices
+* stay in strong inversion, at sixteen times the gate area for flicker noise.
 xnbias0 NB NB VSS VSS ring_ncolumn
 xnbias1 NB NB VSS VSS ring_ncolumn
 xnbias2 NB NB VSS VSS ring_ncolumn
