@@ -30,9 +30,10 @@ STAGE = [
 
 # met2 tracks of a stage, in the direction of the wave; nets sharing a track
 # must not overlap in height. The reset and tap-enable lanes reach their met3
-# rows through short stubs, and the empty places keep the node tracks apart.
+# rows through short stubs, the input shares the rail track, whose pieces end
+# beyond the inverters, and the empty place keeps the output track apart.
 STAGE_TRACKS = [["VDD", "VSS", "IN", "RESETB", "RESET"], ["TAPEN"], ["OUT"], [],
-                ["tapb"], ["prail", "pupper", "nlower", "nrail"], ["TAP"]]
+                ["prail", "pupper", "nlower", "nrail"], ["tapb"], ["TAP"]]
 
 # nets whose pieces above and below the nwell edge each reach their own met3 row
 SPLIT_NETS = {"tapen"}
@@ -77,6 +78,10 @@ CONTROL_TRACKS = [["VDD", "VSS"], ["PB"], ["NB"], ["PD"], ["pdb"], ["RUN"],
                   ["resetb"], ["reset"], ["keepb"], ["keep"]]
 CONTROL_PORTS = ["PB", "NB", "PD", "RUN", "CEN", "RST"]
 
+# stage devices that get a dummy finger beyond each end of the line, as far
+# from the line as their own diffusion lies from their column's edge
+LINE_END_DUMMIES = ["pstarve", "nstarve"]
+
 # bias diodes, each a set of columns of UNITS devices in series, one column to
 # a band in the end columns, listed from the nwell edge outward as (name,
 # drain, gate, source) for the left and the right end. The n diode's columns
@@ -112,13 +117,14 @@ CONTACT = 0.17
 DEVICE_X = 0.6
 LANE = 0.29
 GAP = 0.14
+EDGE = 0.53
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 TRACK_MARGIN = 0.45
 BRIDGE = 1.6
-ROW_GAP = 0.1
 CHANNEL = 1.2
 WIRE = 0.34
+WIRE_TRIM = {0: 0.6, 6: 0.6, 7: 2.0, 14: 2.6}
 SERIES_GAP = 0.21
 
 
@@ -304,11 +310,11 @@ class Column:
         self.band_y = {}
         self.width = 0.0
         rows = [row if isinstance(row, list) else [row] for row in devices]
-        y = 0.65 + GAP
+        y = EDGE + GAP
         for row in reversed([r for r in rows if r[0][1].startswith("pfet")]):
             y += self.add_row(row, y, False) + GAP
         self.p_top = y - GAP
-        y = -0.65 - GAP
+        y = -EDGE - GAP
         for row in [r for r in rows if r[0][1].startswith("nfet")]:
             height = max(band_height(dev[2], dev[4]) for dev in row)
             self.add_row(row, y - height, True)
@@ -317,24 +323,25 @@ class Column:
         # the ties along the nwell edge reach the rail tracks of the columns
         # that ask for them
         if strips:
-            self.lanes.append(("VDD", 0.36, 0.65, None, None))
-            self.lanes.append(("VSS", -0.65, -0.36, None, None))
+            self.lanes.append(("VDD", EDGE - LANE, EDGE, None, None))
+            self.lanes.append(("VSS", -EDGE, LANE - EDGE, None, None))
         self.lanes.sort(key=lambda lane: lane[1])
 
     def add_row(self, row, y, mirror):
         """Devices side by side in one band; returns the band's height.
 
         A device beside others starts where its gate contact comes to lie
-        beside its gate track, or right of its neighbour if that is farther.
+        just left of its gate track, or where its neighbour ends if that is
+        farther; the devices' own margins keep them apart.
         """
         x = 0.0
         for dev in row:
             # implant stripes span the column, so a band keeps one model
             assert dev[1] == row[0][1], f"{dev[0]} is not a {row[0][1]}"
             if len(row) > 1 and dev[6] in self.track_x:
-                x = max(x, self.track_x[dev[6]] - 0.5)
-            x += self.add(dev, y, mirror, x) + ROW_GAP
-        self.width = max(self.width, x - ROW_GAP)
+                x = max(x, self.track_x[dev[6]] - 0.68)
+            x += self.add(dev, y, mirror, x)
+        self.width = max(self.width, x)
         return max(band_height(dev[2], dev[4]) for dev in row)
 
     def add(self, dev, y, mirror, x=0.0, series=1, tie=None):
@@ -364,7 +371,7 @@ class Column:
             rail = "VDD" if up else "VSS"
             dummy = ("dummy", model, w, l, 1, rail, rail, rail)
             height = band_height(w, 1)
-            y = 0.65 + GAP if up else -0.65 - GAP - height
+            y = EDGE + GAP if up else -EDGE - GAP - height
             for name, drain, gate, source in columns:
                 # the source takes the lane that the dummies are tied to
                 unit = (name, model, w, l, 1) + (
@@ -378,6 +385,28 @@ class Column:
                 column.p_top = max(column.p_top, y - GAP)
             else:
                 column.n_bottom = min(column.n_bottom, y + height + GAP)
+        column.lanes.sort(key=lambda lane: lane[1])
+        return column
+
+    @classmethod
+    def line_end(cls, stage):
+        """Dummy fingers at the heights of the stage's bands, right-aligned."""
+        column = cls([])
+        rows = {dev[0]: dev for row in STAGE
+                for dev in (row if isinstance(row, list) else [row])}
+        dummies = []
+        for name in LINE_END_DUMMIES:
+            model, w, l, fingers = rows[name][1:5]
+            rail = "VDD" if model.startswith("pfet") else "VSS"
+            dummies.append((f"{name}_dummy", model, finger_width(w, fingers), l,
+                            1, rail, rail, rail))
+        diffusion = {dev[0]: DEVICE_X + dev[3] + 2 * 0.06 + CONTACT + 0.29
+                     for dev in dummies}
+        column.width = max(diffusion.values()) + DEVICE_X
+        for dev, name in zip(dummies, LINE_END_DUMMIES):
+            y, mirror = stage.band_y[name]
+            column.add(dev, y, mirror, column.width - DEVICE_X - diffusion[dev[0]],
+                       tie="all")
         column.lanes.sort(key=lambda lane: lane[1])
         return column
 
@@ -443,8 +472,11 @@ def draw_column(column, width, nets, tracks, line_nets, extra, rails,
     def mark(net, y, kind):
         piece = (net, y > 0 if net in split else None)
         points.setdefault(piece, []).append((y, kind))
-    for net, generic, y0, y1, x0, x1 in lanes:
-        if net in x_of:
+    # a lane joined to its neighbour nearer the nwell edge needs no via
+    joined = {id(b if abs(b[2]) > abs(a[2]) else a) for a, b in pairs}
+    for lane in lanes:
+        net, generic, y0, y1, x0, x1 = lane
+        if net in x_of and id(lane) not in joined:
             mark(net, (y0 + y1) / 2, "via")
     for net, y, *kind in extra:
         mark(net, y, kind[0] if kind else "via2")
@@ -499,7 +531,7 @@ def slot(k):
 
 
 def wire_channel(k):
-    """Met3 row of the node that stage k drives."""
+    """Met4 channel of the node that stage k drives."""
     return CHANNEL if k < STAGES // 2 else -CHANNEL
 
 
@@ -519,10 +551,13 @@ def ring():
     end_tracks = [(TRACK_MARGIN, BIAS_TRACKS[0])] + [
         (end_width - TRACK_MARGIN - (len(BIAS_TRACKS) - 1 - i) * TRACK_PITCH, group)
         for i, group in enumerate(BIAS_TRACKS) if i > 0]
+    dummies = Column.line_end(stage)
+    dummy_width = ceil_to(dummies.width, 0.1)
     line_right = STAGES * pitch
-    bridge_x = -end_width
+    end_x = -dummy_width - end_width
+    bridge_x = end_x
     control_x = bridge_x - BRIDGE - control_width
-    right = line_right + end_width
+    right = line_right + dummy_width + end_width
 
     # rails, ties and well
     rail_top = max(stage.p_top, control.p_top) + GAP
@@ -530,8 +565,8 @@ def ring():
     rails = (rail_top + 0.205, rail_bottom + 0.205)
     tap_strip(top, "n", control_x, right, rail_top, True)
     tap_strip(top, "p", control_x, right, rail_bottom, True)
-    tap_strip(top, "n", control_x, right, 0.30, False)
-    tap_strip(top, "p", control_x, right, -0.71, False)
+    tap_strip(top, "n", control_x, right, EDGE - 0.35, False)
+    tap_strip(top, "p", control_x, right, 0.35 - 0.41 - EDGE, False)
     top.box("nwell", control_x - 0.3, 0.0, right + 0.3, rail_top + 0.71)
 
     # met3 rows for the shared lines and four jumps, beside the met3 pads of
@@ -592,9 +627,11 @@ def ring():
         return all(b + 0.63 <= c or d + 0.63 <= a
                    for j, c, d in runs[wire_channel(k)] if j != k)
 
-    # a short wire grows a stub past one of its ends, where the channel is free
+    # a short wire grows a stub past one of its ends, where the channel is free;
+    # the nodes near the ends of the line see less of their neighbours and get
+    # WIRE_TRIM more, set from the extracted netlist
     for k, a, b in wires:
-        extend = longest - (b - a)
+        extend = longest - (b - a) + WIRE_TRIM.get(k, 0.0)
         if clear(k, a, b + extend):
             b += extend
         else:
@@ -613,17 +650,24 @@ def ring():
                               set(), extra, rails)
         span = end.width + 0.2
         if side == 0:
-            top.place(d, dx=-end_width, width=end_width, span=span)
+            top.place(d, dx=end_x, width=end_width, span=span)
         else:
-            top.place(d, dx=line_right, width=end_width, mirror=True, span=span)
+            top.place(d, dx=line_right + dummy_width, width=end_width,
+                      mirror=True, span=span)
     # a bias line reaches the farthest end that uses it
     bias_x = {}
     for x, group in end_tracks[1:]:
         for net in group:
             if ends[0].lane_y(net):
-                bias_x[net] = x - end_width
+                bias_x[net] = end_x + x
             if ends[1].lane_y(net):
-                bias_x[net] = line_right + end_width - x
+                bias_x[net] = right - x
+
+    # dummy fingers beyond the line's ends
+    d, x_of = draw_column(dummies, dummy_width, identity, [["VDD", "VSS"]],
+                          set(), [], rails)
+    top.place(d, dx=-dummy_width, width=dummy_width)
+    top.place(d, dx=line_right, width=dummy_width, mirror=True)
 
     # shared devices
     extra = buses + list(jump_y.items())
@@ -640,7 +684,7 @@ def ring():
         top.box("met3", control_x + x_of[net] - 0.165, y - WIRE / 2,
                 stop + 0.165, y + WIRE / 2)
     for net, y in jump_y.items():
-        x = end_tracks[-1][0] - end_width
+        x = end_x + end_tracks[-1][0]
         top.box("met1", x - 0.16, y - LANE / 2, 0.0, y + LANE / 2)
         top.box("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
         via1(top, x, y)
