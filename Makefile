@@ -34,11 +34,9 @@ check: test layout
 	signoff run signoff/ring.toml -j $$(nproc) | tee build/signoff_ring.log; ring=$${PIPESTATUS[0]}; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$(( status | ring ))
 
-# the wire estimates of the schematic stand for what the layout draws, so LVS compares without them
 layout: deps
 	mkdir -p build/layout doc
 	$(PYTHON) layout/ring.py build/layout/ring.gds
-	grep -v '^cw_' spice/ring.spice > build/layout/ring_lvs.spice
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/ring.gds doc/ring_layout.png
 
 extract: layout

@@ -30,7 +30,6 @@ xntapa tapb OUT tapmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xntapb tapmid TAPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xptapout TAP tapb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the nand, hvt for leakage
 xntapout TAP tapb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the nand
-cw_out OUT VSS 4f $ wire estimate, interleaved ring
 .ends
 
 * four diode units in series
@@ -65,8 +64,6 @@ xpbias0 PB PB VDD VDD ring_pcolumn
 xpbias1 PB PB VDD VDD ring_pcolumn
 xpbias2 PB PB VDD VDD ring_pcolumn
 xpbias3 PB PB VDD VDD ring_pcolumn
-cw_nb NB VSS 20f $ wire estimate
-cw_pb PB VSS 20f $ wire estimate
 
 * power-down clamps
 * The clamps sit on the diode nodes, not on the filtered lines, so nothing with a voltage
@@ -81,23 +78,18 @@ xnrunb runb RUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xprunb runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 run gates of 6 um
 xnenable enable runb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 15 run gates
 xpenable enable runb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 run gates, hvt for leakage
-cw_runb runb VSS 15f $ wire estimate
-cw_enable enable VSS 15f $ wire estimate
 
 * tap enable from the count enable
 xncenb cenb CEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load
 xpcenb cenb CEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load, hvt for leakage
 xntapen tapen cenb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 tap gates
 xptapen tapen cenb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 tap gates, hvt for leakage
-cw_tapen tapen VSS 15f $ wire estimate
 
 * reset
 xnresetb resetb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7 reset gates
 xpresetb resetb RST VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 7 reset gates, hvt for leakage
 xnreset reset resetb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 reset gates
 xpreset reset resetb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 reset gates
-cw_resetb resetb VSS 10f $ wire estimate
-cw_reset reset VSS 10f $ wire estimate
 
 * rail keeper lines, apart from the reset lines so that the reset edge keeps its load
 * The keepers are released in power-down, where the stacks then leak through three off devices.
@@ -107,8 +99,6 @@ xpkeepb keepb RST VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 xpkeepb_pd keepb pdb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 15 keeper gates, hvt for leakage
 xnkeep keep keepb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 15 keeper gates, edge not critical
 xpkeep keep keepb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 15 keeper gates, hvt for leakage
-cw_keepb keepb VSS 10f $ wire estimate
-cw_keep keep VSS 10f $ wire estimate
 
 * stages
 * Nodes 0, 1 and the odd nodes reset low, the even nodes from 2 reset high. Stage 1 is the one
