@@ -9,20 +9,20 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-typ: deps
+typ: layout
 	signoff sim $(CONFIG) typ --corner tt --out build/typ
 
 tables: deps
 	$(PYTHON) -m bulwark.tables build/tables
 
-corners: deps
+corners: layout
 	signoff sim $(CONFIG) trim conv dnl pd release stability --corner tt,ss,ff --out build/corners
 
-mismatch: deps
+mismatch: layout
 	signoff sim $(CONFIG) dnl --corner tt --samples 20 --out build/mismatch
 
-crossings: deps
-	signoff sim benches/crossings.toml trim pd -j $$(nproc) --out build/crossings
+crossings: layout
+	signoff sim benches/crossings.toml trim pd stability dac_range ring_start -j $$(nproc) --out build/crossings
 
 test: deps
 	$(PYTHON) -m pytest -q tests
