@@ -38,11 +38,16 @@ xp3 Y mb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=
 xn3 Y mb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling edge only; off in power-down
 .ends
 
-* Copy of the counter's keeper and tspc core for the done replica. Keep it equal to
+* Copy of the counter's keepers and tspc core for the done replica. Keep it equal to
 * counter_core in spice/counter.spice, device for device.
 .subckt control_weak VDD VSS A Y
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l: loses to the core at ss, -40 C
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l: loses to the stacked pull-up at ss, -40 C
+.ends
+
+.subckt control_hold VDD VSS A Y
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 1: loses to the core at ss, -40 C
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 1: loses to the core at ss, -40 C
 .ends
 
 .subckt control_core VDD VSS CK D X Y O Q
@@ -61,7 +66,7 @@ xkx VDD VSS X xb control_inv
 xwx VDD VSS xb X control_weak
 xky VDD VSS Y yb control_inv
 xwy VDD VSS yb Y control_weak
-xwo VDD VSS Q O control_weak
+xwo VDD VSS Q O control_hold
 xqo VDD VSS O Q control_inv
 cw_o O VSS 0.5f $ wire estimate
 .ends
@@ -71,7 +76,7 @@ cw_o O VSS 0.5f $ wire estimate
 * stage, as the count 1023 does. Its clock is low through the clear.
 .subckt control_ripple VDD VSS CK CLR CLRB D O Q
 xcore VDD VSS CK D X Y O Q control_core
-xseto O CLRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats the weak keeper only
+xseto O CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the output keeper at ss, -40 C; on in power-down, so standard threshold
 xclry Y CLRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in the counter
 xclrx X CLR m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
 xclrk m CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
@@ -123,8 +128,9 @@ xu3 VDD VSS startn RST control_drive
 * done replica
 * The replica clock rises where the ring's tap gates stop passing an edge (two inverters and
 * the tap gate after CEN), through a tap-sized inverter, and then ripples a 1023 to 1024 carry
-* through twelve real toggle stages (two of margin) and the wrap flag stage. It is gated by
-* the stop latch, not by the clear, since CEN rises only after the clear has fallen.
+* through sixteen real toggle stages and the wrap flag stage. Six stages are margin, most of it
+* for a first counter stage that a runt clock at the cut has left near mid-supply. The clock is
+* gated by the stop latch, not by the clear, since CEN rises only after the clear has fallen.
 xd1 VDD VSS CEN cenb control_inv
 xd2 VDD VSS cenb tapen control_inv
 xd3 VDD VSS tapen stopb tapcut control_nor
@@ -144,8 +150,12 @@ xd18 VDD VSS q7 clear clearn o8 o8 q8 control_ripple
 xd19 VDD VSS q8 clear clearn o9 o9 q9 control_ripple
 xd20 VDD VSS q9 clear clearn o10 o10 q10 control_ripple
 xd21 VDD VSS q10 clear clearn o11 o11 q11 control_ripple
-xd22 VDD VSS q11 clear clearn flag flagq control_flag
-xd23 VDD VSS flagq flagb control_inv
+xd22 VDD VSS q11 clear clearn o12 o12 q12 control_ripple
+xd23 VDD VSS q12 clear clearn o13 o13 q13 control_ripple
+xd24 VDD VSS q13 clear clearn o14 o14 q14 control_ripple
+xd25 VDD VSS q14 clear clearn o15 o15 q15 control_ripple
+xd26 VDD VSS q15 clear clearn flag flagq control_flag
+xd27 VDD VSS flagq flagb control_inv
 xdn VDD VSS stop flagb donen control_nand
 xdo VDD VSS donen DONE control_inv
 .ends
