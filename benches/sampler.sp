@@ -1,23 +1,17 @@
 sampler bench
 .include ../spice/sampler.spice
-.option method=gear
-
-.subckt bench_inv VDD VSS A Y wn=1 wp=2
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends
+.option method=gear klu
 
 .param supply={vdd}
 .param ramp=150p
-.param tinp=1.5n tinn=1.558n
+.param tinp=2n tinn=2.058n
 .param inp0=0 inp1=1.8 inn0=1.8 inn1=0
-.param tclock=1.5n
+.param tclock=2n clockramp=0.3n
 
 * supplies
 vdd vdd 0 {supply}
 vddref vddref 0 {supply}
 vddleak vddleak 0 {supply}
-vddclock vddclock 0 {supply}
 
 * input ramps, 10 to 90 % in 120 ps, through the source resistance
 vinp sinp 0 pwl(0 {inp0} {tinp} {inp0} {tinp+ramp} {inp1})
@@ -28,10 +22,10 @@ rrefinp sinp refinp 1k
 rrefinn sinn refinn 1k
 
 * clock, one early decision to set the latch, then the edge under test
-vclock sclock 0 pwl(0 0 0.1n 0 0.2n {supply} 0.6n {supply} 0.7n 0 {tclock} 0 {tclock+100p} {supply})
-xclock1 vddclock 0 sclock ckbar bench_inv wn=1.3 wp=2
-xclock2 vddclock 0 ckbar ck bench_inv wn=1.3 wp=4
-cw_ck ck 0 40f $ wire and 14 more local clock buffers, the shared SCK line
+* The ramp is about as slow as the shared SCK line at ss (240 ps from 10 to 90 %).
+vclock sclock 0 pwl(0 0 0.1n 0 {0.1n+clockramp} {supply} 0.6n {supply} {0.6n+clockramp} 0 {tclock} 0 {tclock+clockramp} {supply})
+rclock sclock ck 100
+cw_ck ck 0 5f $ wire estimate, shared clock line
 
 * sampler under test
 xdut vdd 0 ck inp inn q qb sampler
@@ -57,6 +51,7 @@ vcapck capck 0 dc 0 ac 0
 xcap vddref 0 capck capinp capinn capq capqb sampler
 
 .control
+set num_threads=1
 let errors = 0
 let ramp = 150p
 
@@ -94,13 +89,13 @@ let k = 0
 while k < 4
   let skew = ramp*(2*targets[k]/$supply - 1)
   let dir = dirs[k]
-  let tlate = 1.5n + skew
+  let tlate = 2n + skew
   if dir > 0
     alterparam inp0 = 0
     alterparam inp1 = $supply
     alterparam inn0 = $supply
     alterparam inn1 = 0
-    alterparam tinp = 1.5n
+    alterparam tinp = 2n
     alterparam tinn = $&tlate
   else
     alterparam inp0 = $supply
@@ -108,12 +103,12 @@ while k < 4
     alterparam inn0 = 0
     alterparam inn1 = $supply
     alterparam tinp = $&tlate
-    alterparam tinn = 1.5n
+    alterparam tinn = 2n
   end
 
   * bisect the clock instant on the final decision, after checking the bracket
-  let cross = 1.5n + (ramp + skew)/2
-  let lo = cross - delay - 50p - 150p
+  let cross = 2n + (ramp + skew)/2
+  let lo = cross - delay - 50p - 400p
   let hi = cross - delay - 50p + 100p
   let step = 0
   while step < 2
@@ -123,7 +118,7 @@ while k < 4
     end
     alterparam tclock = $&mid
     reset
-    tran 5p 2.9n
+    tran 5p 3.4n
     if dir > 0
       let out = v(q)
     else
@@ -151,7 +146,7 @@ while k < 4
     let mid = (lo + hi)/2
     alterparam tclock = $&mid
     reset
-    tran 5p 2.9n
+    tran 5p 3.4n
     if dir > 0
       let out = v(q)
     else
@@ -181,7 +176,7 @@ while k < 4
     end
     alterparam tclock = $&tset
     reset
-    tran 5p 2.9n
+    tran 5p 3.4n
     let tcross = -1
     let tck = -1
     let tout = -1
@@ -209,14 +204,14 @@ while k < 4
     else
       meas tran tout when v(qb)=$&half rise=1 from=$&tck
     end
-    let tfrom = max(tck - 10p, 1.2n)
+    let tfrom = max(tck - 10p, 1.7n)
     let tto = tfrom + 600p
     let disturbance = max(abs(v(inp) - v(refinp)), abs(v(inn) - v(refinn)))
     meas tran bump max disturbance from=$&tfrom to=$&tto
     let imbalance = abs(v(inp) - v(inn) - v(refinp) + v(refinn))
     meas tran bumpdiff max imbalance from=$&tfrom to=$&tto
     let separation = abs(v(refinp) - v(refinn))
-    let tpast = max(tcross, 1.2n) + 10p
+    let tpast = max(tcross, 1.7n) + 10p
     meas tran spread find separation at=$&tpast
     let slope = spread/10p
     let qend = v(q)[length(v(q))-1]
@@ -285,11 +280,11 @@ while k < 2
   alterparam inp1 = $&above
   alterparam inn0 = $&finish
   alterparam inn1 = $&below
-  alterparam tinp = 1.2n
-  alterparam tinn = 1.2n
-  alterparam tclock = 1.8n
+  alterparam tinp = 1.7n
+  alterparam tinn = 1.7n
+  alterparam tclock = 2.3n
   reset
-  tran 5p 3.3n
+  tran 5p 3.8n
   let tck = -1
   let tout = -1
   meas tran tck when v(ck)=$&half rise=2

@@ -15,8 +15,32 @@ RUN stuck low
 Ring froze before the samplers were clocked
    At every corner RUN fell 8 to 130 ps before SCK rose, because the RUN path (NOR and driver) was as
    fast as the SCK path (driver alone). Crossings in that window would be lost from the word while the
-   reference still counted them. Two loaded inverters now delay RUN, which falls 110 to 140 ps (about
-   one LSB) after SCK at tt, ss and ff (``benches/control.sp``).
+   reference still counted them. RUN is now taken from the SCK line itself (see the next entries).
+
+Counter clocks cut late at ss
+   At ss the tap gates cut the counter clocks 1158 ps after the midpoint of SCK, inside the decoder's
+   freeze window, because the count enable was a copy of RUN and RUN had been delayed behind SCK on
+   purpose. The control bench also loaded SCK and RUN with lumped 150 and 120 fF, not with the macro.
+   CEN is now the inverse of the SCK line, and RUN is a NOR of the SCK line and the start latch, so both
+   follow the sampler clock by construction. The control bench runs the whole macro.
+
+RUN close to its limit at tt
+   With RUN taken from the SCK line through the NOR, two inverters and its driver, RUN fell 277 ps after
+   SCK at tt against 312 ps. The two inverters were there only to delay RUN behind the old, slow SCK and
+   are removed.
+
+DONE before a long carry
+   At ss DONE came 4.8 ns after STOP while a 511 to 512 or 1023 to overflow carry needs about 7 ns. The
+   delay chain was made of inverter pairs with 5 to 9 fF on each step, while every counter output drives
+   28 fF of keeper gate. DONE now waits for a replica of sixteen counter toggle stages with their
+   keepers (six of them margin, see the runt entry under Counter) and the wrap flag stage. The replica's outputs are preset high by the clear, so
+   its first clock ripples a carry through every stage, and that clock rises where the ring's tap
+   gates stop passing an edge.
+
+DONE rose with STOP
+   The first replica fired at the end of every clear. Its clock was gated by the clear, but CEN rises
+   only after the clear has fallen and SCK has followed it, so the clock pulsed in between and the
+   replica was spent before START. The replica's clock is now gated by the stop latch.
 
 Counter
 -------
@@ -42,10 +66,29 @@ Counter gained 16 after a clear at ss
    clock level without fighting the X pull-up. The counter bench clears from a count of 47 before its
    1025 periods.
 
+Counter word changed 8 ns after the cut
+   In the control bench at tt, with STOP placed so that a rising N0 reached its tap gate about 270 ps
+   before the midpoint of SCK, the tap gate cut CKA mid-pulse (1.68 V for about 300 ps). The first
+   stage's output sat near 0.8 V for 7 ns, its inverse half-clocked the second stage, and the count
+   settled 8 ns after SCK, after DONE, to a value that was neither the old count nor the new one. The
+   ring's tap inverter is a minimum device with a high-threshold pMOS, so CKA rises slowly and a cut
+   near the end of its rise leaves a runt, and the output keeper of 0.42/4 um regenerated with a time
+   constant near 1.5 ns. A runt test on the counter alone (a pulse through a copy of the tap inverter,
+   bisected to 1e-5 ps) took 15 ns to settle 1 ps from the boundary and 31 ns at 1e-5 ps. The output
+   keeper is now 0.42/1 um, which settles in 1.9 ns at 1 ps and 4.8 ns at 1e-4 ps from the boundary, and
+   loads each counter output with a quarter of the keeper gate it had.
+
+Replica preset lost at ss
+   With the stronger output keeper, the replica's preset device (a high-threshold pMOS of 0.42 um)
+   no longer won at ss, 1.62 V and -40 C. The replica outputs sat between the rails, the control drew
+   320 uA in power-down and DONE never rose. The preset device is a standard-threshold pMOS of 0.84 um,
+   which is on in power-down and so adds no leakage there.
+
 Control drew 635 uA in power-down
    Each step of the DONE delay carried an nMOS of 0.42/1 um meant as a gate capacitor, but it was
    wired as a diode from the step's middle node to VSS, so the sixteen steps conducted whenever that
-   node was high. The device is now a gate capacitor with source and drain on VSS.
+   node was high. The device became a gate capacitor with source and drain on VSS. The delay chain
+   itself has since been replaced by the counter replica.
 
 Ring
 ----
@@ -99,7 +142,8 @@ Previous decision remembered at ss
 Samplers decided before the clock's midpoint
    At tt a ring crossing 16 ps before the 50 % point of SCK was missed by the samplers, because the
    fifteen samplers load SCK with about 250 fF and its slow edge turns the tails on well below
-   mid-supply. SCK has two line drivers in parallel.
+   mid-supply. Two line drivers in parallel were a first fix; each sampler now has its own clock
+   buffer (next entry).
 
 Frequency kick after START, not fixed
    The 57.3 ns result lies off the line through the 20 and 180 ns results by 1.1 LSB at tt, 3.1 LSB at
@@ -119,8 +163,7 @@ First conversion after power-up read 2 LSB high
    crossings, while the others matched. Two samplers whose word had to change kept the state that
    their latches took at power-up, so the first decision of a sampler could leave its set-reset latch
    unflipped. SCK is now high through CLR and PD, so every sampler decides once on the reset pattern
-   before the conversion's own clock. The sampler clock then rises about 50 ps later after STOP, and
-   RUN still falls 70 to 80 ps after it at tt, ss and ff (``benches/control.sp``).
+   before the conversion's own clock.
 
 Late sampling at ss, not fixed
    At ss the conversions decode 1 to 2 LSB above the ring crossings counted up to the 50 % point of
@@ -129,6 +172,14 @@ Late sampling at ss, not fixed
    tt, since the clock edge into fifteen samplers is slow at ss and the tails need most of the swing.
    Row function stays open at ss. The next attempt is a sharper SCK edge at ss and a tail that
    switches on earlier in it.
+
+Slow sampler clock at ss
+   At ss SCK rose in 707 ps into about 440 fF of tails, precharge devices and wire, and the samplers
+   took their decision 206 to 212 ps after its midpoint. Each sampler now has a two-inverter clock
+   buffer, so the shared line carries fifteen small inverters (about 2.2 fF each) and has a driver
+   of its own. The local clock rises in 85 ps at tt and 106 ps at ss (``benches/control.sp``).
+   The samplers now take the ring's state a buffer delay after the midpoint of the shared line,
+   so a word error counted against that midpoint includes the buffer delay.
 
 Benches
 -------
@@ -142,6 +193,17 @@ First clock of the offset staircase
    In the DNL bench's offset run, the first sampler clock after the operating point decided from an
    unsettled latch, so every sampler with a falling input showed a second flip. The first step is
    applied twice and its decision dropped.
+
+Edge times moved with the time step
+   Two ss runs of the same control bench read the local clock edges as 136 and 156 ps, with a
+   maximum step of 0.2 ns, against 106 ps with 10 ps. The 10 to 90 % points were interpolated across
+   steps as long as the edge. The control bench now runs the conversion with a 10 ps maximum step and
+   the 1 us hold in a second, coarse run.
+
+Sampler bench left too little precharge
+   With the clock bracket widened for the later decision, the first clock edge under test came 0.2 ns
+   after the setting pulse had fallen, and at ss the outputs were not precharged at the edge. Every
+   input and clock instant of the bench is now 0.5 ns later.
 
 Netlists
 --------
