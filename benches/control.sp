@@ -75,9 +75,9 @@ cload_done done 0 5f
 
 .control
 set num_threads=1
-save v(xdut.sck) v(xdut.cen) v(xdut.run) v(xdut.xring.tapen) v(xdut.xring.runb) v(xdut.xring.enable) v(xdut.sto) v(xdut.n0) v(xdut.cka) v(xdut.ckb) v(vdd) v(xdut.xs0.clock) v(xdut.xs1.clock) v(xdut.xs2.clock) v(xdut.xs3.clock) v(xdut.xs4.clock) v(xdut.xs5.clock) v(xdut.xs6.clock) v(xdut.xs7.clock) v(xdut.xs8.clock)
-+ v(xdut.xs9.clock) v(xdut.xs10.clock) v(xdut.xs11.clock) v(xdut.xs12.clock) v(xdut.xs13.clock) v(xdut.xs14.clock) v(xdut.xs0.set) v(xdut.xs1.set) v(xdut.xs2.set) v(xdut.xs3.set) v(xdut.xs4.set) v(xdut.xs5.set) v(xdut.xs6.set) v(xdut.xs7.set) v(xdut.xs8.set) v(xdut.xs9.set) v(xdut.xs10.set) v(xdut.xs11.set) v(xdut.xs12.set) v(xdut.xs13.set) v(xdut.xs14.set) v(xdut.xs0.reset) v(xdut.xs1.reset) v(xdut.xs2.reset) v(xdut.xs3.reset)
-+ v(xdut.xs4.reset) v(xdut.xs5.reset) v(xdut.xs6.reset) v(xdut.xs7.reset) v(xdut.xs8.reset) v(xdut.xs9.reset) v(xdut.xs10.reset) v(xdut.xs11.reset) v(xdut.xs12.reset) v(xdut.xs13.reset) v(xdut.xs14.reset) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(ca5) v(ca6) v(ca7) v(ca8) v(ca9) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4) v(cb5) v(cb6) v(cb7) v(cb8) v(cb9) v(ovf) v(done)
+save v(xdut.sck) v(xdut.cen) v(xdut.run) v(xdut.xring.tapen) v(xdut.xring.runb) v(xdut.xring.enable) v(xdut.sto) v(xdut.n0) v(xdut.n1) v(xdut.cka) v(xdut.ckb) v(vdd) v(xdut.xs0.clock) v(xdut.xs1.clock) v(xdut.xs2.clock) v(xdut.xs3.clock) v(xdut.xs4.clock) v(xdut.xs5.clock) v(xdut.xs6.clock) v(xdut.xs7.clock)
++ v(xdut.xs8.clock) v(xdut.xs9.clock) v(xdut.xs10.clock) v(xdut.xs11.clock) v(xdut.xs12.clock) v(xdut.xs13.clock) v(xdut.xs14.clock) v(xdut.xs0.set) v(xdut.xs1.set) v(xdut.xs2.set) v(xdut.xs3.set) v(xdut.xs4.set) v(xdut.xs5.set) v(xdut.xs6.set) v(xdut.xs7.set) v(xdut.xs8.set) v(xdut.xs9.set) v(xdut.xs10.set) v(xdut.xs11.set) v(xdut.xs12.set) v(xdut.xs13.set) v(xdut.xs14.set) v(xdut.xs0.reset) v(xdut.xs1.reset) v(xdut.xs2.reset)
++ v(xdut.xs3.reset) v(xdut.xs4.reset) v(xdut.xs5.reset) v(xdut.xs6.reset) v(xdut.xs7.reset) v(xdut.xs8.reset) v(xdut.xs9.reset) v(xdut.xs10.reset) v(xdut.xs11.reset) v(xdut.xs12.reset) v(xdut.xs13.reset) v(xdut.xs14.reset) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(ca5) v(ca6) v(ca7) v(ca8) v(ca9) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4) v(cb5) v(cb6) v(cb7) v(cb8) v(cb9) v(ovf) v(done)
 * fine steps through the conversion, then a coarse run for the 1 us hold
 tran 2p 45n 0 10p
 
@@ -468,6 +468,86 @@ if h_done < above
   let hold_errors = hold_errors + 1
 end
 
-print hold_errors
+
+* counts at done against the tap edges before the sampler clock
+meas tran tsck2 when v(xdut.sck)=$&half rise=1 from=$&tfrom
+meas tran ta1 when v(xdut.n0)=$&half rise=1 from=10n
+meas tran ta2 when v(xdut.n0)=$&half rise=4 from=10n
+meas tran tb1 when v(xdut.n1)=$&half rise=1 from=10n
+let period = (ta2 - ta1)/3
+let edges_a = floor((tsck2 - ta1)/period) + 1
+let edges_b = floor((tsck2 - tb1)/period) + 1
+let count_a = 0
+let count_b = 0
+if r_ca0 > half
+  let count_a = count_a + 1
+end
+if r_cb0 > half
+  let count_b = count_b + 1
+end
+if r_ca1 > half
+  let count_a = count_a + 2
+end
+if r_cb1 > half
+  let count_b = count_b + 2
+end
+if r_ca2 > half
+  let count_a = count_a + 4
+end
+if r_cb2 > half
+  let count_b = count_b + 4
+end
+if r_ca3 > half
+  let count_a = count_a + 8
+end
+if r_cb3 > half
+  let count_b = count_b + 8
+end
+if r_ca4 > half
+  let count_a = count_a + 16
+end
+if r_cb4 > half
+  let count_b = count_b + 16
+end
+if r_ca5 > half
+  let count_a = count_a + 32
+end
+if r_cb5 > half
+  let count_b = count_b + 32
+end
+if r_ca6 > half
+  let count_a = count_a + 64
+end
+if r_cb6 > half
+  let count_b = count_b + 64
+end
+if r_ca7 > half
+  let count_a = count_a + 128
+end
+if r_cb7 > half
+  let count_b = count_b + 128
+end
+if r_ca8 > half
+  let count_a = count_a + 256
+end
+if r_cb8 > half
+  let count_b = count_b + 256
+end
+if r_ca9 > half
+  let count_a = count_a + 512
+end
+if r_cb9 > half
+  let count_b = count_b + 512
+end
+let count_errors = 0
+if (count_a > edges_a) | (count_a < edges_a - 1)
+  echo "error: counter A off the tap edges"
+  let count_errors = count_errors + 1
+end
+if (count_b > edges_b) | (count_b < edges_b - 1)
+  echo "error: counter B off the tap edges"
+  let count_errors = count_errors + 1
+end
+print hold_errors count_a edges_a count_b edges_b count_errors
 .endc
 .end

@@ -33,9 +33,9 @@ DONE before a long carry
    At ss DONE came 4.8 ns after STOP while a 511 to 512 or 1023 to overflow carry needs about 7 ns. The
    delay chain was made of inverter pairs with 5 to 9 fF on each step, while every counter output drives
    28 fF of keeper gate. DONE now waits for a replica of sixteen counter toggle stages with their
-   keepers (six of them margin, see the runt entry under Counter) and the wrap flag stage. The replica's outputs are preset high by the clear, so
-   its first clock ripples a carry through every stage, and that clock rises where the ring's tap
-   gates stop passing an edge.
+   keepers (six of them margin) and the wrap flag stage. The replica's outputs are preset high by
+   the clear, so its first clock ripples a carry through every stage, and that clock rises where the
+   ring's tap gates stop passing an edge.
 
 DONE rose with STOP
    The first replica fired at the end of every clear. Its clock was gated by the clear, but CEN rises
@@ -66,23 +66,27 @@ Counter gained 16 after a clear at ss
    clock level without fighting the X pull-up. The counter bench clears from a count of 47 before its
    1025 periods.
 
-Counter word changed 8 ns after the cut
+Counter word changed 8 ns after the cut, not fixed
    In the control bench at tt, with STOP placed so that a rising N0 reached its tap gate about 270 ps
    before the midpoint of SCK, the tap gate cut CKA mid-pulse (1.68 V for about 300 ps). The first
    stage's output sat near 0.8 V for 7 ns, its inverse half-clocked the second stage, and the count
    settled 8 ns after SCK, after DONE, to a value that was neither the old count nor the new one. The
-   ring's tap inverter is a minimum device with a high-threshold pMOS, so CKA rises slowly and a cut
-   near the end of its rise leaves a runt, and the output keeper of 0.42/4 um regenerated with a time
-   constant near 1.5 ns. A runt test on the counter alone (a pulse through a copy of the tap inverter,
-   bisected to 1e-5 ps) took 15 ns to settle 1 ps from the boundary and 31 ns at 1e-5 ps. The output
-   keeper is now 0.42/1 um, which settles in 1.9 ns at 1 ps and 4.8 ns at 1e-4 ps from the boundary, and
-   loads each counter output with a quarter of the keeper gate it had.
+   ring's tap inverter is a minimum device with a high-threshold pMOS, so CKA rises slowly (about
+   500 ps from N0 to CKA at ss) and a cut near the end of its rise leaves a runt, and the output
+   keeper of 0.42/4 um regenerates slowly. A runt test on the counter alone (a pulse through a copy of
+   the tap inverter, bisected on its width) settled 15 ns after the clock 1 ps from the boundary at tt,
+   and not within 38 ns at ss. An output keeper of 0.42/1 um settled within 5 ns at tt, but at ss,
+   -40 C it held O against the core's 0.84/0.2 um pull-up, so that no pulse of up to 2 ns through the
+   tap inverter was counted and the counters of the control bench read 0. The keeper is back at
+   0.42/4 um. The window of STOP instants that leaves a counter unsettled at DONE is a few ps wide
+   per period, and the decoder refuses such a word as garbled. The next attempt is a stronger tap
+   inverter in the ring, or a tap gate that cannot cut a pulse that has begun.
 
 Replica preset lost at ss
-   With the stronger output keeper, the replica's preset device (a high-threshold pMOS of 0.42 um)
+   With the 0.42/1 um output keeper that was tried (previous entry), the replica's preset device (a high-threshold pMOS of 0.42 um)
    no longer won at ss, 1.62 V and -40 C. The replica outputs sat between the rails, the control drew
    320 uA in power-down and DONE never rose. The preset device is a standard-threshold pMOS of 0.84 um,
-   which is on in power-down and so adds no leakage there.
+   which is on in power-down and so adds no leakage there, and it stays with the weak keeper.
 
 Control drew 635 uA in power-down
    Each step of the DONE delay carried an nMOS of 0.42/1 um meant as a gate capacitor, but it was

@@ -45,11 +45,6 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.4
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l: loses to the stacked pull-up at ss, -40 C
 .ends
 
-.subckt control_hold VDD VSS A Y
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 1: loses to the core at ss, -40 C
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 1: loses to the core at ss, -40 C
-.ends
-
 .subckt control_core VDD VSS CK D X Y O Q
 xp1 a D VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ standard vt: an hvt pair lost to the x keeper at ss, -40 C; l 0.2 cuts leakage 100x at ff, 125 C
 xp2 X CK a VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stacked pair beats the x keeper at ss, -40 C
@@ -66,7 +61,7 @@ xkx VDD VSS X xb control_inv
 xwx VDD VSS xb X control_weak
 xky VDD VSS Y yb control_inv
 xwy VDD VSS yb Y control_weak
-xwo VDD VSS Q O control_hold
+xwo VDD VSS Q O control_weak
 xqo VDD VSS O Q control_inv
 cw_o O VSS 0.5f $ wire estimate
 .ends
@@ -76,7 +71,7 @@ cw_o O VSS 0.5f $ wire estimate
 * stage, as the count 1023 does. Its clock is low through the clear.
 .subckt control_ripple VDD VSS CK CLR CLRB D O Q
 xcore VDD VSS CK D X Y O Q control_core
-xseto O CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the output keeper at ss, -40 C; on in power-down, so standard threshold
+xseto O CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the weak keeper at ss, -40 C; on in power-down, so standard threshold
 xclry Y CLRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in the counter
 xclrx X CLR m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
 xclrk m CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the counter
@@ -128,9 +123,8 @@ xu3 VDD VSS startn RST control_drive
 * done replica
 * The replica clock rises where the ring's tap gates stop passing an edge (two inverters and
 * the tap gate after CEN), through a tap-sized inverter, and then ripples a 1023 to 1024 carry
-* through sixteen real toggle stages and the wrap flag stage. Six stages are margin, most of it
-* for a first counter stage that a runt clock at the cut has left near mid-supply. The clock is
-* gated by the stop latch, not by the clear, since CEN rises only after the clear has fallen.
+* through sixteen real toggle stages (six of margin) and the wrap flag stage. The clock is gated
+* by the stop latch, not by the clear, since CEN rises only after the clear has fallen.
 xd1 VDD VSS CEN cenb control_inv
 xd2 VDD VSS cenb tapen control_inv
 xd3 VDD VSS tapen stopb tapcut control_nor

@@ -6,14 +6,6 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.4
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l: loses to the stacked pull-up at ss, -40 C
 .ends
 
-* keeper of the output node
-* A runt clock from a tap gate cut mid-pulse can leave O near mid-supply. With the 4 um weak
-* keeper that state took up to 30 ns to resolve at tt; at L = 1 um it resolves within 5 ns.
-.subckt counter_hold VDD VSS A Y
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 1: loses to the core at ss, -40 C
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 1: loses to the core at ss, -40 C
-.ends
-
 * minimum inverter
 .subckt counter_inv VDD VSS A Y
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for equal edges
@@ -37,7 +29,7 @@ xkx VDD VSS X xb counter_inv
 xwx VDD VSS xb X counter_weak
 xky VDD VSS Y yb counter_inv
 xwy VDD VSS yb Y counter_weak
-xwo VDD VSS Q O counter_hold
+xwo VDD VSS Q O counter_weak
 xqo VDD VSS O Q counter_inv
 cw_o O VSS 0.5f $ wire estimate
 .ends
