@@ -16,10 +16,11 @@ RESET = tuple(0 if k in (0, 1) else (k + 1) % 2 for k in range(STAGES))
 EDGE_B = 0.5
 EDGE_A = 14.5
 
-# freeze window: counters may still count from this long before the sampler clock
-# until this long after it, in LSB; the upper end covers the slow corner
-FREEZE_EARLY = -0.5
-FREEZE_LATE = 6.5
+# freeze window, in LSB from the sampled crossing: a counter edge in it may or may not have
+# been counted. CEN cuts the counters from the SCK line about 3 LSB before the samplers take
+# their sample at tt and ss, with a margin on either side.
+FREEZE_EARLY = -4.5
+FREEZE_LATE = 0.5
 
 
 class DecodeError(ValueError):

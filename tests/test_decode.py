@@ -10,8 +10,8 @@ RESET = [0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
 # transition 15, so counter B counts at 0.5 + 30 m and counter A at 14.5 + 30 m.
 FIRST_EDGE_B, FIRST_EDGE_A = 0.5, 14.5
 
-# freeze delays from the sampler clock to the last counted edge, in LSB
-FREEZES = (0.0, 2.5, 6.0)
+# where the counters stopped, in LSB from the sample: at it, and up to 4 LSB before it
+FREEZES = (0.0, -1.5, -3.0, -4.0)
 
 
 def ring_word(crossings, sampled_at, freeze):
@@ -46,6 +46,7 @@ WORDS = {
     14: "010101010101010",
     15: "110101010101010",
     16: "100101010101010",
+    20: "101010010101010",
     29: "101010101010101",
 }
 
@@ -59,7 +60,7 @@ def bits(text):
     (1, 0, 1, 1), (2, 0, 1, 2),
     (8, 3, 4, 98), (14, 3, 4, 104), (14, 4, 4, 104),
     (15, 4, 4, 105), (16, 6, 6, 166), (29, 6, 6, 179),
-    (8, 1023, 1023, 30668),
+    (8, 1022, 1023, 30668),
 ])
 def test_hand_typed_words(phase, ca, cb, code):
     assert decode(bits(WORDS[phase]), ca, cb, 0) == code
@@ -77,8 +78,9 @@ def test_a_wrapped_counter_b_still_decodes():
 
 
 def test_a_count_that_needs_counter_a_to_wrap_without_ovf_is_refused():
+    # 1023 periods and 20 or 29 crossings: both counters have wrapped, so OVF must be set
     with pytest.raises(DecodeError, match="wrapped"):
-        decode(bits(WORDS[8]), 0, 0, 0)
+        decode(bits(WORDS[20]), 0, 0, 0)
     with pytest.raises(DecodeError, match="wrapped"):
         decode(bits(WORDS[29]), 0, 0, 0)
 
