@@ -60,7 +60,7 @@ end
 
 * headroom at code 31, where IB and the output node are highest
 set worst = none
-foreach cell xbase3_0 xbase3_1 xbase3_2 xbase0.xcell0 xbase0.xcell1 xbase0.xcell2 xbase0.xcell3 xbase0.xcell4 xbase0.xcell5 xbase0.xcell6 xbase0.xcell7 xbase1.xcell0 xbase1.xcell1 xbase1.xcell2 xbase1.xcell3 xbase1.xcell4 xbase1.xcell5 xbase1.xcell6 xbase1.xcell7 xbase2.xcell0 xbase2.xcell1 xbase2.xcell2 xbase2.xcell3 xbase2.xcell4 xbase2.xcell5 xbase2.xcell6 xbase2.xcell7 xbit0 xbit1_0 xbit1_1 xbit2_0 xbit2_1 xbit2_2 xbit2_3 xbit3.xcell0 xbit3.xcell1 xbit3.xcell2 xbit3.xcell3 xbit3.xcell4 xbit3.xcell5 xbit3.xcell6 xbit3.xcell7 xbit4_0.xcell0 xbit4_0.xcell1 xbit4_0.xcell2 xbit4_0.xcell3 xbit4_0.xcell4 xbit4_0.xcell5 xbit4_0.xcell6 xbit4_0.xcell7 xbit4_1.xcell0 xbit4_1.xcell1 xbit4_1.xcell2 xbit4_1.xcell3 xbit4_1.xcell4 xbit4_1.xcell5 xbit4_1.xcell6 xbit4_1.xcell7
+foreach cell xbase0.xcell0 xbase0.xcell1 xbase0.xcell2 xbase0.xcell3 xbase0.xcell4 xbase0.xcell5 xbase0.xcell6 xbase0.xcell7 xbase1.xcell0 xbase1.xcell1 xbase1.xcell2 xbase1.xcell3 xbase1.xcell4 xbase1.xcell5 xbase1.xcell6 xbase1.xcell7 xbase2.xcell0 xbase2.xcell1 xbase2.xcell2 xbase2.xcell3 xbase2.xcell4 xbase2.xcell5 xbase2.xcell6 xbase2.xcell7 xbit0 xbit1_0 xbit1_1 xbit2_0 xbit2_1 xbit2_2 xbit2_3 xbit3.xcell0 xbit3.xcell1 xbit3.xcell2 xbit3.xcell3 xbit3.xcell4 xbit3.xcell5 xbit3.xcell6 xbit3.xcell7 xbit4_0.xcell0 xbit4_0.xcell1 xbit4_0.xcell2 xbit4_0.xcell3 xbit4_0.xcell4 xbit4_0.xcell5 xbit4_0.xcell6 xbit4_0.xcell7 xbit4_1.xcell0 xbit4_1.xcell1 xbit4_1.xcell2 xbit4_1.xcell3 xbit4_1.xcell4 xbit4_1.xcell5 xbit4_1.xcell6 xbit4_1.xcell7
   foreach device xunit xcascode
     let margin = @m.xdac.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdac.{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
     if margin < headroom

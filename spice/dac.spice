@@ -48,13 +48,13 @@ xpark_input IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 cw_iref IREF VSS 5f $ wire estimate
 
 * pmos reference diode
-xcopy pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.12 l=4 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ 0.56 of the input diode, 5.6 uA: 0.28 uA a unit
+xcopy pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.44 l=4 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ 0.72 of the input diode, 7.2 uA: 0.36 uA a unit
 xreference VDD pbias dac_reference
 xpark_pbias pbias pdb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, hvt
 cw_pbias pbias VSS 15f $ wire estimate
 
 * wide-swing cascode bias
-xcopy_bias pcascode IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.14 of the input diode, 1.4 uA, five unit currents
+xcopy_bias pcascode IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.54 l=6 ad=0.1566 as=0.1566 pd=2.16 ps=2.16 $ 0.18 of the input diode, 1.8 uA, five unit currents
 xenable enabled PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series switch, a few mV at 2.5 uA
 xbias pcascode pcascode enabled VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit at five unit currents: the units keep their margin at ss
 xpark_pcascode pcascode PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
@@ -63,15 +63,12 @@ cw_pcascode pcascode VSS 15f $ wire estimate
 * The cascode bias is parked at VSS, not VDD, because the bias diode then recharges it
 * at once on release. The units are off anyway with pbias at VDD.
 
-* base, 27 units
-* The base keeps the largest step under 3 % in frequency and centres the fast hot and slow cold
-* corners in the code range.
+* base, 24 units
+* The base keeps the largest step near 3 % in frequency and spans the fast hot and slow cold
+* corners of the extracted ring.
 xbase0 VDD pbias pcascode IB dac_octet
 xbase1 VDD pbias pcascode IB dac_octet
 xbase2 VDD pbias pcascode IB dac_octet
-xbase3_0 VDD pbias pcascode IB dac_cell
-xbase3_1 VDD pbias pcascode IB dac_cell
-xbase3_2 VDD pbias pcascode IB dac_cell
 
 * bit 0, 1 unit
 xpass0 gate0 T0 pcascode VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, static

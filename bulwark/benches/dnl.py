@@ -9,7 +9,7 @@ from bulwark.spice import NODES, SAMPLER_CLOCK, Session, Setting, SimulationErro
 
 STAGES = decode.STAGES
 KINDS = ("high", "low")
-RUN_STOP = 41e-9
+RUN_STOP = 26e-9
 FORCE_OHMS = 10
 
 # one cycle of the ramp runs (from its start): clear, inputs back to their starting rails,
@@ -20,8 +20,8 @@ RETURN_EDGE = 0.1e-9
 
 EARLY, LATE = -200e-12, 300e-12
 WINDOW = 40e-12
-BISECTIONS = 4
-COARSE = numpy.arange(-160e-12, 161e-12, 40e-12)
+BISECTIONS = 3
+COARSE = numpy.arange(-120e-12, 121e-12, 40e-12)
 
 
 def ramp_body():

@@ -57,7 +57,18 @@ def figures():
     final = measure.line_weighted_frequency(tail_frequency, tail_lines, line_pair(settled[code]),
                                             (table[low], line_pair(settled[low])), (table[high], line_pair(settled[high])))
     dc = settled[code]
-    return {"code": code, "saturated": int(saturated), "settle_ns": 1e9 * measure.settle_to(edges, RELEASE, final),
+
+    # a ring still off by more than 1 % at the end of the run has not settled within it, and the
+    # run's length is printed as the least settling time that the run can show
+    end_error = 100 * (tail_frequency / final - 1)
+    try:
+        settle = measure.settle_to(edges, RELEASE, final)
+    except measure.MeasureError:
+        if abs(end_error) <= 1:
+            raise
+        settle = edges[-1] - RELEASE
+    return {"code": code, "saturated": int(saturated), "settle_ns": 1e9 * settle, "settled": int(abs(end_error) <= 1),
+            "end_error_pct": end_error,
             "final_mhz": final / 1e6,
             "ng_nb_handover_mv": 1e3 * (at_handover["ng"] - at_handover["nb"]), "pg_pb_handover_mv": 1e3 * (at_handover["pg"] - at_handover["pb"]),
             "ng_nb_dc_mv": 1e3 * (dc["ng"] - dc["nb"]), "pg_pb_dc_mv": 1e3 * (dc["pg"] - dc["pb"])}
