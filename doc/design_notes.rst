@@ -298,6 +298,28 @@ Sampler bench left too little precharge
    after the setting pulse had fallen, and at ss the outputs were not precharged at the edge. Every
    input and clock instant of the bench is now 0.5 ns later.
 
+Crossing kinds sampled 32 to 40 ps apart
+   The first cut's DNL bench took each sampler's offset from a static staircase, and gave 0.21 LSB at
+   tt. The DNL bench now finds each sampler's effective crossing time for both kinds, with ramps at the
+   ring's own slopes and crossing voltages (1.24 V and 0.38 V at tt), and on the first cut it read
+   0.57 LSB at tt: the low crossing, which only the pMOS pair resolves, was taken 32 to 40 ps later
+   than the high one, while the ring alone gave 0.20 LSB. The sampler alone on a sharp clock showed
+   about 15 ps, so most of the difference came from the slow shared SCK edge. With the local clock
+   buffer in every sampler the two kinds sit about 7 ps apart at tt (the DNL bench on an interim
+   integration at code 4).
+
+DNL bench past its time limit
+   Ramps on shared ring nodes allow only seven disjoint pairs a cycle, so the bisection needed five
+   patterns, and at about 2 s of run time for every nanosecond a DNL run took over 20 minutes. The ramp
+   runs now use a copy of the macro's deck in which only the samplers' input nets are renamed, so each
+   sampler is driven alone while the devices and their order, and with them a mismatch sample's draws,
+   stay those of the macro. A bisection step is then four clocks for all thirty crossings.
+
+Operating point printed no line voltage
+   After a transient that saved only the ring node, an operating point in the same session printed no
+   vector for the bias lines, because the save list carries over between analyses. The session now
+   clears the save list before every analysis.
+
 Netlists
 --------
 
@@ -340,6 +362,14 @@ Trim range too narrow for the current-limited ring
    corners at code 2 and the slow cold one near the top. The base is 27 units of 0.28 uA (a 5.6 uA
    copy of IREF into the 20-unit reference), which keeps the largest step under 3 % in frequency and
    puts every corner and temperature end between codes 3 and 28 (trim bench).
+
+Extracted ring out of the trim range at ss
+   The drawn ring carries 5.9 fF of wiring on every node, against the 4 fF that the schematic had
+   assumed, and the extracted ring ran about 12 % slower. At ss and -40 C the trim bench saturated at
+   code 31 with 135.5 ps (ss at 125 C saturated with 125.3 ps). The DAC's unit is 0.36 uA (a 7.2 uA
+   copy of IREF) on a base of 24 units, and the trim bench on the extracted ring then gives codes 4
+   (ff, 125 C) to 29 (ss, -40 C) with 124.0 to 126.4 ps. The plan's range of codes 3 to 28 is missed
+   by one code at ss and -40 C, because the conditions span 26 codes.
 
 Bias
 ----

@@ -3,7 +3,7 @@ from collections import Counter
 import numpy
 import pytest
 
-from bulwark.benches.dnl import CYCLE, STOP_AT, Ramps, crossed, ramp_body, ring_crossings
+from bulwark.benches.dnl import CYCLE, RETURN, RETURN_EDGE, STOP_AT, Ramps, crossed, ramp_body, ring_crossings
 from bulwark.spice import SimulationError
 from test_measure import LSB, VDD
 
@@ -66,7 +66,7 @@ def test_ramps_cross_at_the_asked_time_and_level(kind, up, down):
     time = numpy.arange(0, CYCLE, 0.1e-12)
     first = numpy.interp(time, *sources[("inp", 4)].T)
     second = numpy.interp(time, *sources[("inn", 4)].T)
-    moving = time > 1e-9
+    moving = time > RETURN + 2 * RETURN_EDGE
     index = numpy.nonzero(numpy.diff(numpy.sign(first - second)[moving]))[0][0]
     when = time[moving][index]
     assert when == pytest.approx(STOP_AT + delay + offset, abs=0.2e-12)

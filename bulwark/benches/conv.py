@@ -6,7 +6,7 @@ from bulwark import decode, measure
 from bulwark.benches import search, words
 from bulwark.spice import Session, Setting, SimulationError, code_events, macro_deck, read, run_deck
 
-START = 2e-9
+START = 3e-9
 
 COUNTER_DECK = """counter alone: clear from a count, 1025 periods, a 1 us hold
 .include {header}

@@ -14,8 +14,8 @@ FORCE_OHMS = 10
 
 # one cycle of the ramp runs (from its start): clear, inputs back to their starting rails,
 # START, STOP, both low again, and the read of PH
-CYCLE = 3.0e-9
-CLEAR_END, RETURN, START_AT, STOP_AT, RELEASE_AT, READ_AT = 0.3e-9, 0.35e-9, 0.5e-9, 0.8e-9, 2.6e-9, 2.9e-9
+CYCLE = 5.2e-9
+CLEAR_END, RETURN, START_AT, STOP_AT, RELEASE_AT, READ_AT = 1.0e-9, 1.1e-9, 2.6e-9, 3.0e-9, 4.7e-9, 5.1e-9
 RETURN_EDGE = 0.1e-9
 
 EARLY, LATE = -200e-12, 300e-12

@@ -39,7 +39,7 @@ def figures():
         # ring starts at the same instant, SETTLE high for seven clocks
         handover = RELEASE + SETTLE_CLOCKS * CLOCK
         events = code_events(code) | {"pd": [(0, 1), (RELEASE, 0)], "settle": [(0, 0), (RELEASE, 1), (handover, 0)],
-                                      "clr": [(0, 1), (RELEASE - 1e-9, 0)], "start": [(0, 0), (RELEASE, 1)]}
+                                      "clr": [(0, 1), (RELEASE - search.CLEAR_TO_START, 0)], "start": [(0, 0), (RELEASE, 1)]}
         saves = ["v(n0)"] + [f"v({net})" for net in LINES.values()]
         time, values = session.transient("release", events, RELEASE + RUN, saves, reference_on=RELEASE)
 

@@ -3,19 +3,21 @@
 from bulwark import decode, measure, trim
 from bulwark.spice import SimulationError, code_events
 
-START = 1e-9
+START = 2.5e-9
 SEARCH_SKIP = 3e-9
 SEARCH_PERIODS = 3
 LSB_SKIP = 40e-9
 LSB_PERIODS = 8
 LONGEST_PERIOD = 5e-9
+CLEAR_TO_START = 2e-9
 
 
 def run_events(code, start=START):
-    """CLR through the operating point, START at the given time; each run starts from the
-    operating point at its code, where the filtered lines sit at their settled voltages."""
+    """CLR through the operating point and low 2 ns before START, which the clear's fan-out
+    needs at ss; each run starts from the operating point at its code, where the filtered lines
+    sit at their settled voltages."""
     events = code_events(code)
-    events["clr"] = [(0, 1), (start - 0.5e-9, 0)]
+    events["clr"] = [(0, 1), (start - CLEAR_TO_START, 0)]
     events["start"] = [(0, 0), (start, 1)]
     return events
 

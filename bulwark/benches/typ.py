@@ -21,7 +21,8 @@ def figures():
                                       "clr": [(0, 1)], "start": [(0, 0)], "stop": [(0, 0)]}
         windows, time = [], settle_end + CLOCK
         for interval in words.INTERVALS:
-            start, stop = time + 1e-9, time + 1e-9 + interval
+            start = time + search.CLEAR_TO_START
+            stop = start + interval
             until = stop + words.DONE_WITHIN
             events["clr"] += [(time, 0), (until, 1)]
             events["start"] += [(start, 1), (until, 0)]

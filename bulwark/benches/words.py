@@ -3,11 +3,12 @@
 import numpy
 
 from bulwark import decode, measure
+from bulwark.benches import search
 from bulwark.spice import NODES, OUTPUTS, SAMPLER_CLOCK, SimulationError
 
 INTERVALS = (20e-9, 57.3e-9, 180e-9)
 READ_DELAY = 1e-9
-DONE_WITHIN = 15e-9
+DONE_WITHIN = 25e-9
 
 
 def saves():
@@ -16,8 +17,9 @@ def saves():
 
 
 def conversion_events(start, interval):
-    """CLR falls a nanosecond before START; START and STOP rise and stay high until the read."""
-    return {"clr": [(0, 1), (start - 1e-9, 0)], "start": [(0, 0), (start, 1)], "stop": [(0, 0), (start + interval, 1)]}
+    """CLR falls 2 ns before START; START and STOP rise and stay high until the read."""
+    return {"clr": [(0, 1), (start - search.CLEAR_TO_START, 0)], "start": [(0, 0), (start, 1)],
+            "stop": [(0, 0), (start + interval, 1)]}
 
 
 def read_conversion(time, values, vdd, start, stop, until):

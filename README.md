@@ -6,7 +6,9 @@ STOP. Fifteen StrongARM samplers, each comparing two adjacent ring nodes, read t
 crossing points of complementary waveforms, and two 10-bit TSPC ripple counters on opposite ring phases
 hold the coarse count. One LSB is one stage delay, 125 ps, from 30 phases of a 266.7 MHz ring, over
 1024 periods (3.84 us). A 5-bit cascoded current DAC trims the ring's starving current from a 10 uA
-reference. The macro uses the kit's 1.8 V MOS devices only.
+reference, and a bias cell filters the two starving-gate lines through poly resistors into MOS
+capacitors, with a precharge buffer on each line that SETTLE enables after power-down and after every
+change of the trim code. The macro uses the kit's 1.8 V MOS devices only.
 
 ```
               IREF 10 uA    TRIM[4:0]      PD
@@ -16,37 +18,26 @@ reference. The macro uses the kit's 1.8 V MOS devices only.
                |  cascoded pMOS     |       |
                +---------+----------+       |
                          | IB               |
+                +--------v---------+        |
+     SETTLE --->| bias: RC filter, |<-------+
+                | precharge buffer |        |
+                +--------+---------+        |
+                         | NG, PG           |
  START -->[schmitt]--+   v                  |
                      | +--------------------v--------+  N[14:0]   +-------------------+
  STOP  -->[schmitt]-+| | ring: 15 starved stages,     |----------->| 15 x sampler      |--> PH[14:0]
-                    || | run and reset gates,         |            | StrongARM on      |
- CLR  ---------+    || | gated taps                   |            | (N[k], N[k+1])    |
+                    || | bias diodes, run, reset and  |            | StrongARM on      |
+ CLR  ---------+    || | rail keepers, gated taps     |            | (N[k], N[k+1])    |
                v    vv +---+------------------+------+            +---------^---------+
            +-----------+   | CKA              | CKB                         | SCK
            |  control  |   v                  v                             |
            |  latches  | [counter A 10b]  [counter B 10b] --> CA[9:0], CB[9:0], OVF
-           +-----------+--RUN, RST, SCK, DONE --------------------------------+
+           +-----------+--RUN, RST, CEN, SCK, DONE ---------------------------+
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the sign-off run (`signoff run signoff/tdc.toml`) that `make check` made on a clean clone of the commit "Sampler clock high through clear and power-down"; the commits after it change only documents and `signoff/pending`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 125 C). Rows that are not met, and the model, layout and logic rows that are not built yet, are listed in `signoff/pending`: linearity fails at ss and ff, the word error at ss, and the jitter, model agreement, logic and flow rows have no bench yet. That run ended in SIGNOFF FAIL, because the word error at ss was not yet in `signoff/pending`; with the list as it stands now the same figures give SIGNOFF OPEN, which is not a sign-off either.
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| LSB after trim (ps) | 120 to 130 | 125.50 | 126.48 | 125.25 |
-| Trim code | reported | 18 | 31 (top of the range) | 20 |
-| LSB at code 16, untrimmed (ps) | reported | 128.37 | 140.91 | 131.94 |
-| 57.3 ns result off the 20 to 180 ns line (LSB) | at most 1.5 | 1.10 | 3.14 | 6.87 |
-| Gain error of that line (%) | reported | 0.23 | -1.09 | 0.16 |
-| Offset of that line (LSB) | reported | -10.38 | -6.25 | -8.25 |
-| Fine-phase DNL (LSB) | at most 0.5 | 0.208 | 0.246 | 0.134 |
-| Fine-phase DNL, worst of 20 mismatch samples (LSB) | at most 0.5 | 0.350 |  |  |
-| Active power (mW) | at most 0.7 at tt | 0.673 |  |  |
-| Power-down current (uA) | at most 5 at ff |  |  | 0.860 |
-| Release to 1 % of final frequency (ns) | at most 200 | 65.4 | 59.4 | 68.7 |
-| Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 2 | 1 |
-| Word error after power-down release, typ bench (LSB) | at most 1 at tt | 1 |  |  |
+RESULTS_PLACEHOLDER
 
 ## Ports
 
@@ -54,7 +45,8 @@ Every figure below comes from the schematic (no block is drawn yet), from the si
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | input | 10 uA sunk into one nMOS diode, at least 0.3 V below VDD |
-| PD | input | power-down, high: every bias branch off, ring in reset, latches cleared |
+| PD | input | power-down, high: every bias branch and both precharge buffers off, ring in reset, latches cleared |
+| SETTLE | input | high for 7 clocks of 32 MHz (219 ns) after PD falls and after every change of TRIM: the precharge buffers copy the diode voltages onto the filtered lines, then hand over to the filters |
 | T0 to T4 | input | trim code (TRIM[4:0]), held by the wake-up logic |
 | CLR | input | clear and arm, high: resets the counters, OVF and the START and STOP latches |
 | START, STOP | input | rising edges through Schmitt buffers; a STOP pulse before START is ignored |
@@ -66,23 +58,27 @@ Every figure below comes from the schematic (no block is drawn yet), from the si
 ## Operation
 
 A conversion is CLR high, CLR low, START, STOP, DONE, then reading the words. In reset the ring holds
-N0 and N1 low and the other nodes alternating, so the first transition after START is N1 rising, and
-neither counter clock can rise as the tap enable rises. STOP clocks the samplers (SCK) and drops RUN
-about 75 ps later. SCK is also held high through CLR and PD, so that every sampler has decided once
-before a conversion. The enable derived from RUN cuts both counter clocks, while the wave itself stops
-within a few periods.
+N0 and N1 low and the other nodes alternating, and weak keepers hold every stage's rail-side nodes at
+the rails, so START draws no charge from the bias lines and the first period matches the steady one.
+The first transition after START is N1 rising, and neither counter clock can rise as the tap enable
+rises. STOP raises SCK, which every sampler buffers locally. The count enable CEN is the inverse of
+SCK, so the counter clocks are cut right after the sampler clock rises, and RUN falls a few gates
+later. SCK is also held high through CLR and PD, so that every sampler has decided once before a
+conversion. DONE rises after a replica of real counter stages has rippled a full carry.
 
-Conversions must be spaced by at least 100 ns from STOP to the next START. The first ring periods
-after START run 8 to 12 % long while the bias lines recover from the stages' start, and this start
-transient is the same for every conversion only when each one starts from a settled bias. The benches
-convert at that spacing. The transient is not yet over by 20 ns, which is why the linearity row is not
-met at ss and ff.
+After PD falls, and after every change of TRIM, SETTLE must be high for 219 ns before a conversion
+starts. The precharge buffers then drive the filtered lines NG and PG to the diode voltages NB and PB
+and are switched off, and in steady operation the ring sees only the filters (658 kOhm of res_high_po
+into 41 pF of gate capacitance, a corner near 6.5 kHz). The buffers' outputs reach the lines through
+T-switches, and the power-down clamps sit on the diode nodes, so nothing with a voltage across it
+touches the line side of a resistor.
 
 `bulwark/decode.py` turns the words into a code of 125 ps steps. PH must be one of the 30 phase words
 (each crossing flips one sampler). N is taken from the counter whose edges lie outside the freeze
 window of the sampled phase (0.5 LSB before the sampler clock to 6.5 LSB after it), and the other
-counter must hold its old or new count for that window. A word with OVF set, a phase word that no
-conversion produces, counters that disagree or a wrong width raises `DecodeError` naming the fault.
+counter must hold its old or new count for that window. A word with OVF set, a count that needs counter
+A to have wrapped while OVF is clear, a phase word that no conversion produces, counters that disagree,
+a wrong width or a value that is not an integer bit raises `DecodeError` naming the fault.
 
 The trim code comes from a successive-approximation search (`bulwark/trim.py`, the same steps as the
 wake-up logic). Five steps from the top bit keep a trial bit while the ring counts fewer than 267
@@ -118,13 +114,16 @@ devices, the keeper-line driver among them, stand in a column left of the line.
 | Figure | Value |
 |---|---|
 | Size | 92.1 x 42.2 um |
-| Wiring capacitance of each node, Magic, coupling included | 5.88 to 5.91 fF, against 4 fF estimated in the schematic |
+| Wiring capacitance of each node, Magic, coupling included | 5.88 to 5.91 fF |
 | Wiring capacitance of each tap's inner and output nets | 4.3 fF and 2.8 fF |
 | DRC, KLayout deck and Magic's full rules | clean |
 | LVS, netgen through signoff | 310 devices and 28 ports match |
 
-LVS compares the layout with the schematic less its wire-estimate capacitors, which `make layout`
-writes to `build/layout/ring_lvs.spice`, because signoff refuses ideal elements.
+The ring's schematic carries no wire estimates, because every bench of `signoff/tdc.toml` simulates
+the ring extracted from this layout (capacitance only, `signoff extract`). The schematic had assumed
+4 fF on each node, and the extracted ring runs about 12 % slower, which the DAC's range now covers.
+
+![ring layout](doc/ring_layout.png)
 
 ## Verification
 
@@ -132,27 +131,41 @@ The project needs `signoff`, the sign-off command installed on the design machin
 of the specification on the project's benches at the tt, ss and ff corners, and with mismatch where the
 specification asks. Only a run whose last line is SIGNOFF PASS is signed off. The rows not met or not
 built yet are listed in `signoff/pending`, which `make check` prints. The command benches are in
-`bulwark/benches`, and they search their own trim code at their corner and sample.
+`bulwark/benches`, one module a bench. Each runs one ngspice session on the macro's own deck, with the
+bench's pMOS mirror feeding IREF and every input driven through 1 kOhm with 100 ps edges, searches its
+own trim code there, and measures on the same session, so a mismatch sample's code and figures come
+from the same devices. Every output is read as a bit only below 0.2 or above 0.8 of VDD.
+
+| Bench | What it measures |
+|---|---|
+| trim | the search, then the LSB at the searched code: the mean period of N0 over 8 periods from 40 ns after START, divided by 30; the search's own value beside it |
+| conv | 20, 57.3 and 180 ns conversions from the same history, read on DONE against the ring crossings up to the samplers' clock; linearity, gain, offset, power over the 180 ns conversion; a counter run of 1025 periods and a 1 us hold |
+| typ | release from power-down with SETTLE as the wake-up logic drives it, then the three conversions |
+| dnl | the last period's 30 crossings of the running ring, each moved by its sampler's effective crossing time for its kind, found by bisection with ramps at the ring's own slopes |
+| release | release from discharged lines: time to 1 % of the frequency that the code gives with the lines at their DC voltages |
+| pd, stability, bias_noise, ring_start, dac_range, control, counter | plain decks: power-down current at codes 0 and 31, buffer phase margin and static error, .noise of the bias chain, first period after two histories, DAC range and headroom, control and counter timing |
 
 | Command | What it does |
 |---|---|
 | `make typ` | the whole macro on transistors at typical: release from power-down, then conversions of 20, 57.3 and 180 ns |
-| `make check` | the unit tests, then `signoff run signoff/tdc.toml` at every corner, then `signoff/pending` |
+| `make check` | the unit tests, the ring's layout, then `signoff run` on `signoff/tdc.toml` and `signoff/ring.toml`, then `signoff/pending` |
 | `make tables` | gm/ID and starved-inverter delay tables of the kit's devices, into `build/tables` |
 | `make corners`, `make mismatch` | the benches at tt, ss and ff, and the DNL bench over 20 mismatch samples |
+| `make crossings` | the shortest benches at the crossings of supply, temperature, process and passives (`benches/crossings.toml`) |
 | `make layout` | the ring's layout from `layout/ring.py` into `build/layout/ring.gds`, and its picture `doc/ring_layout.png` |
-| `make extract` | DRC and LVS of the ring (`signoff run signoff/ring.toml --only drc,lvs`), then its extracted netlist `build/extracted/ring.spice` |
+| `make extract` | DRC and LVS of the ring, then its extracted netlist `build/extracted/ring.spice` |
 
-`make wake` and `make datasheet` are not built yet and fail with that message.
+`make typ` and `make check` install the Python packages that they import. `make wake` and
+`make datasheet` are not built yet and fail with that message.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file (dac, ring, sampler, counter, schmitt, control) and `tdc.spice`, which connects them |
-| `benches/` | block benches as plain ngspice decks, and the decks of `make tables` |
+| `spice/` | one block a file (dac, bias, ring, sampler, counter, schmitt, control) and `tdc.spice`, which connects them |
+| `benches/` | plain ngspice decks, the crossings configuration and the decks of `make tables` |
 | `bulwark/` | decoder, trim search, measurement code and the command benches |
 | `layout/` | the ring's layout script and the script that renders its picture |
 | `signoff/` | the sign-off configurations (`tdc.toml`, and `ring.toml` for the drawn ring), the locked limits and the pending list |
-| `doc/` | design review findings and design notes |
-| `tests/` | unit tests of the decoder, the search, the measurements and the tables |
+| `doc/` | design review findings, design notes and the layout picture |
+| `tests/` | unit tests of the decoder, the search, the measurements and the DNL bench, and the planted faults |
