@@ -230,7 +230,7 @@ Samplers decided before the clock's midpoint
    mid-supply. Two line drivers in parallel were a first fix; each sampler now has its own clock
    buffer (next entry).
 
-Frequency kick after START, not fixed
+Frequency kick after START
    The 57.3 ns result lies off the line through the 20 and 180 ns results by 1.1 LSB at tt, 3.1 LSB at
    ss and 6.9 LSB at ff, although the words match their ring crossings within the row function. The first ring periods after
    START run 8 to 12 % long and recover over tens of nanoseconds, so the deficit is not yet a fixed
@@ -239,9 +239,10 @@ Frequency kick after START, not fixed
    through the starving devices' gate capacitance. A first attempt spaced the conversions by 100 ns so
    that each one starts from a settled bias, as a user's will. That made the kick the same for every
    conversion but did not make it settle sooner (with 16 ns spacing tt had read 0.3 LSB and ff
-   5.9 LSB, because the bias had not yet fallen back). The row stays open. The next attempt is to keep
-   the rail-side nodes from floating in reset, or to restore the run devices inside the stack with
-   a stack that still trims at ss.
+   5.9 LSB, because the bias had not yet fallen back). The second attempt held the rail-side nodes
+   at the rails in reset with weak keepers (Ring, First periods after START no longer long), and the
+   conv bench then read 0.16, 0.17 and 0.14 LSB at tt, ss and ff, with every conversion starting
+   from the same operating point.
 
 First conversion after power-up read 2 LSB high
    In the typ bench the first conversion after the power-down release decoded 138 against 136
@@ -250,13 +251,14 @@ First conversion after power-up read 2 LSB high
    unflipped. SCK is now high through CLR and PD, so every sampler decides once on the reset pattern
    before the conversion's own clock.
 
-Late sampling at ss, not fixed
+Late sampling at ss
    At ss the conversions decode 1 to 2 LSB above the ring crossings counted up to the 50 % point of
    SCK: the words hold crossings that came 78 and 177 ps after that point, but not one at 243 ps.
    The samplers' decision lags the clock's midpoint by about 1.5 LSB at ss, against about 0.1 LSB at
    tt, since the clock edge into fifteen samplers is slow at ss and the tails need most of the swing.
-   Row function stays open at ss. The next attempt is a sharper SCK edge at ss and a tail that
-   switches on earlier in it.
+   The local clock buffer in every sampler (next entries) gives an edge of 106 ps at ss, and the
+   conv bench, which now counts the reference crossings up to the midpoint of a sampler's own clock,
+   reads a word error of 1 LSB at tt, ss and ff.
 
 Slow sampler clock at ss
    At ss SCK rose in 707 ps into about 440 fF of tails, precharge devices and wire, and the samplers
@@ -315,6 +317,12 @@ DNL bench past its time limit
    sampler is driven alone while the devices and their order, and with them a mismatch sample's draws,
    stay those of the macro. A bisection step is then four clocks for all thirty crossings.
 
+DNL bisection window too narrow under mismatch, not fixed
+   In mismatch sample 1 of the DNL row, sampler 4 turned on the low crossing outside the window of
+   40 ps around the median aperture that the bisection searches, so the sample gave no figure. The
+   window is centred from a coarse sweep of half the samplers on each kind. The next attempt sweeps
+   every sampler on both kinds coarsely and bisects each within its own bracket.
+
 Operating point printed no line voltage
    After a transient that saved only the ring node, an operating point in the same session printed no
    vector for the bias lines, because the save list carries over between analyses. The session now
@@ -370,6 +378,12 @@ Extracted ring out of the trim range at ss
    copy of IREF) on a base of 24 units, and the trim bench on the extracted ring then gives codes 4
    (ff, 125 C) to 29 (ss, -40 C) with 124.0 to 126.4 ps. The plan's range of codes 3 to 28 is missed
    by one code at ss and -40 C, because the conditions span 26 codes.
+
+Power above the row with the drawn ring, not fixed
+   With the extracted ring in every bench, active power at tt came to 0.771 mW against 0.7 mW (conv
+   bench). The schematic had been held to 0.63 mW with 4 fF on each node, but the drawn ring carries
+   5.9 fF on every node and 4.3 and 2.8 fF on each stage's tap nets, which switch every period, so
+   the ring draws about a quarter more current for the same frequency. The row stays open.
 
 Bias
 ----

@@ -37,7 +37,36 @@ change of the trim code. The macro uses the kit's 1.8 V MOS devices only.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from the `.ci/run` on a clean clone of the commit "Benches hold CLR low 2 ns
+before START" (`signoff run signoff/tdc.toml` and `signoff run signoff/ring.toml`), with the ring drawn
+and extracted (capacitance only) and every other block simulated from its schematic. The commits after
+it change only documents and `signoff/pending`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
+passives high) and ff (1.98 V, 125 C, passives low), and the LSB row also runs at the other end of the
+temperature range on each corner. Rows that are not met, and the model, logic and flow rows that are
+not built yet, are listed in `signoff/pending`, so the run's verdict is SIGNOFF OPEN at best, which is
+not a sign-off.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| LSB after trim at -40 C and 125 C (ps) | 120 to 130 | 124.49, 124.10 | 125.08, 124.99 | 124.00, 126.38 |
+| Trim code at -40 C and 125 C | reported | 9, 5 | 29, 20 | 7, 4 |
+| LSB at code 16 at the corner (ps) | reported | 107.49 | 138.12 | 99.72 |
+| 57.3 ns result off the 20 to 180 ns line (LSB) | at most 1.5 | 0.164 | 0.167 | 0.136 |
+| Gain error of that line (%) | reported | -0.86 | -0.08 | -1.09 |
+| Offset of that line (LSB) | reported | -4.63 | -6.88 | -4.25 |
+| Fine-phase DNL (LSB) | at most 0.5 | 0.151 | 0.317 | 0.110 |
+| Fine-phase DNL over the mismatch samples (LSB) | at most 0.5 | 0.23 to 0.47 in 12 of 20 samples, no figure in 8 (not met) |  |  |
+| Active power (mW) | at most 0.7 at tt | 0.771 (not met) | 0.638 | 1.097 |
+| Power-down current (uA) | at most 5 at ff |  |  | 1.917 |
+| Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 114.4, 98.7 | 105.8, 97.8 | 100.1, 95.3 |
+| Release to 1 % of final frequency (ns) | at most 200 | not within 298 (not met) | not within 299 (not met) | not within 298 (not met) |
+| Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 1 | 1 |
+| Word error after power-down release, typ bench (LSB) | at most 1 at tt | TYP_RESULT |  |  |
+
+The bias cell's .noise estimate of the ring jitter at 1 us is 36.7, 35.1 and 41.4 ps at tt, ss and ff
+(`benches/bias_noise.sp` at code 16, run on the schematic ring before the layout was merged, not in
+the sign-off run, which runs only the benches that rows name). The jitter row itself needs the model,
+which is not built yet.
 
 ## Ports
 
