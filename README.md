@@ -43,8 +43,10 @@ and extracted (capacitance only) and every other block simulated from its schema
 it change only documents and `signoff/pending`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
 passives high) and ff (1.98 V, 125 C, passives low), and the LSB row also runs at the other end of the
 temperature range on each corner. Rows that are not met, and the model, logic and flow rows that are
-not built yet, are listed in `signoff/pending`, so the run's verdict is SIGNOFF OPEN at best, which is
-not a sign-off.
+not built yet, are listed in `signoff/pending`. That run ended in SIGNOFF FAIL for `signoff/tdc.toml`,
+because power and the DNL mismatch samples were not yet in `signoff/pending`, and in SIGNOFF OPEN for
+`signoff/ring.toml`. With the list as it stands the same figures give SIGNOFF OPEN, which is not a
+sign-off either. Both planted faults were caught.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -61,7 +63,7 @@ not a sign-off.
 | Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 114.4, 98.7 | 105.8, 97.8 | 100.1, 95.3 |
 | Release to 1 % of final frequency (ns) | at most 200 | not within 298 (not met) | not within 299 (not met) | not within 298 (not met) |
 | Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 1 | 1 |
-| Word error after power-down release, typ bench (LSB) | at most 1 at tt | TYP_RESULT |  |  |
+| Word error after power-down release, typ bench (LSB) | at most 1 at tt | 1 |  |  |
 
 The bias cell's .noise estimate of the ring jitter at 1 us is 36.7, 35.1 and 41.4 ps at tt, ss and ff
 (`benches/bias_noise.sp` at code 16, run on the schematic ring before the layout was merged, not in
