@@ -16,6 +16,8 @@ INPUTS = ("pd", "settle", "t0", "t1", "t2", "t3", "t4", "clr", "start", "stop")
 OUTPUTS = [f"ph{k}" for k in range(15)] + [f"ca{k}" for k in range(10)] + [f"cb{k}" for k in range(10)] + ["ovf", "done"]
 NODES = [f"n{k}" for k in range(15)]
 SAMPLER_CLOCK = "xs0.clock"
+# hsa reads the kit's model library in seconds instead of over a minute
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                       r"^\s*(meas|measure).*failed|doAnalyses: |^Error", re.I | re.M)
 
@@ -114,6 +116,7 @@ class Session:
         self.folder = setting.folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.log = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -199,6 +202,7 @@ def run_deck(setting, name, deck):
     folder = setting.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck.replace("{out}", str(folder / "wave.txt")))
+    (folder / ".spiceinit").write_text(SPICEINIT)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode:

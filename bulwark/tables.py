@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
+from bulwark.spice import SPICEINIT
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "tables"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # corner: temperature in C, supply in V
 CORNERS = {"tt": (27, 1.8), "ss": (-40, 1.62), "ff": (125, 1.98)}
