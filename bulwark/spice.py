@@ -53,13 +53,9 @@ def pwl(events, vdd):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def code_events(code, before=None, at=0.0):
-    """TRIM bits of a code, changed from the code before at the given time."""
-    events = {}
-    for bit in range(5):
-        level = code >> bit & 1
-        events[f"t{bit}"] = [(0, level)] if before is None else [(0, before >> bit & 1), (at, level)]
-    return events
+def code_events(code):
+    """TRIM bits of a code, held from time zero."""
+    return {f"t{bit}": [(0, code >> bit & 1)] for bit in range(5)}
 
 
 def reference_current(on_at=None):

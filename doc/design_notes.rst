@@ -317,11 +317,15 @@ DNL bench past its time limit
    sampler is driven alone while the devices and their order, and with them a mismatch sample's draws,
    stay those of the macro. A bisection step is then four clocks for all thirty crossings.
 
-DNL bisection window too narrow under mismatch, not fixed
+DNL bisection window too narrow under mismatch
    In mismatch sample 1 of the DNL row, sampler 4 turned on the low crossing outside the window of
-   40 ps around the median aperture that the bisection searches, so the sample gave no figure. The
-   window is centred from a coarse sweep of half the samplers on each kind. The next attempt sweeps
-   every sampler on both kinds coarsely and bisects each within its own bracket.
+   40 ps around the median aperture that the bisection searched, so the sample gave no figure, and 8
+   of the 20 samples failed in the same way. The window was centred from a coarse sweep of half the
+   samplers on each kind, and its three steps left brackets of 10 ps. Every sampler and kind is now
+   bisected on its own over -100 to 220 ps after the clock's midpoint in six steps of four clocks,
+   which ends in brackets of 5 ps. Samples 1 and 2 at tt then gave 0.390 and 0.308 LSB, with their
+   samplers turning 4 to 58 ps after the clock (``signoff sim signoff/tdc.toml dnl --corner tt
+   --samples 2``, extracted ring), and the nominal tt figure stayed at 0.150 LSB.
 
 Operating point printed no line voltage
    After a transient that saved only the ring node, an operating point in the same session printed no

@@ -148,7 +148,7 @@ trim bench at the crossings of the supply and temperature ranges.
        control, counters or wires.
      - serious
      - The search and the LSB run in one ngspice session on the macro's own deck; the LSB is the mean
-       period over 8 periods from 40 ns after START, the table's value printed beside it.
+       period over 4 periods from 40 ns after START, the table's value printed beside it.
      - Row lsb (trim bench).
    * - 18
      - Outputs were read as bits against VDD/2, so a mid-rail output decoded as a plausible word.

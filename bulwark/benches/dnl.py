@@ -18,10 +18,10 @@ CYCLE = 5.2e-9
 CLEAR_END, RETURN, START_AT, STOP_AT, RELEASE_AT, READ_AT = 1.0e-9, 1.1e-9, 2.6e-9, 3.0e-9, 4.7e-9, 5.1e-9
 RETURN_EDGE = 0.1e-9
 
-EARLY, LATE = -200e-12, 300e-12
-WINDOW = 40e-12
-BISECTIONS = 3
-COARSE = numpy.arange(-120e-12, 121e-12, 40e-12)
+# samplers turn 5 to 65 ps after the clock at the corners; six steps halve the window to 5 ps
+WINDOW = (-100e-12, 220e-12)
+BISECTIONS = 6
+EARLY, LATE = WINDOW[0] - 100e-12, WINDOW[1] + 100e-12
 
 
 def ramp_body():
@@ -161,32 +161,12 @@ def clock_delay(session, code, vdd):
 
 def effective_crossings(session, code, vdd, shapes):
     """Each sampler's crossing offset after the clock's midpoint at which its decision turns,
-    for both kinds."""
+    for both kinds, by bisection over the whole window for every sampler and kind at once."""
     delay = clock_delay(session, code, vdd)
 
-    # coarse sweep for each kind's common aperture, half of the samplers on each kind
-    group = {k: KINDS[0] if k < STAGES // 2 else KINDS[1] for k in range(STAGES)}
-    ramps = Ramps(vdd, delay, shapes)
-    ramps.cycle({k: (group[k], EARLY) for k in range(STAGES)})
-    reads = [ramps.cycle({k: (group[k], offset) for k in range(STAGES)}) for offset in COARSE]
-    time, values = run_ramps(session, code, ramps, "coarse")
-    bits = decisions(time, values, vdd, reads)
-    errors = clock_errors(time, values, vdd, ramps)
-    actual = [offset - error for offset, error in zip(COARSE, errors[1:])]
-    delay += float(numpy.median(errors))
-    centre = {}
-    for kind in KINDS:
-        flips = []
-        for k in (k for k in range(STAGES) if group[k] == kind):
-            later = [offset for offset, row in zip(actual, bits) if not crossed(row[k], kind)]
-            if not later:
-                raise SimulationError(f"dnl: sampler {k} took every coarse {kind} crossing, up to {COARSE[-1] * 1e12:.0f} ps late")
-            flips.append(later[0])
-        centre[kind] = float(numpy.median(flips)) - (COARSE[1] - COARSE[0]) / 2
-
-    # bisection for every sampler and kind at once; each test follows a clock that left the
-    # decision the other way from the last step's, so the search closes from both sides
-    bounds = {(k, kind): [centre[kind] - WINDOW, centre[kind] + WINDOW] for k in range(STAGES) for kind in KINDS}
+    # each test follows a clock that left the decision the other way from the last step's, so
+    # the search closes from both sides
+    bounds = {(k, kind): [WINDOW[0], WINDOW[1]] for k in range(STAGES) for kind in KINDS}
     for step in range(BISECTIONS):
         before = EARLY if step % 2 == 0 else LATE
         ramps = Ramps(vdd, delay, shapes)
@@ -213,9 +193,9 @@ def effective_crossings(session, code, vdd, shapes):
             log.write(f"{k} {kind} {low * 1e12:.2f} {high * 1e12:.2f} ps\n")
     effective = {}
     for (k, kind), (low, high) in bounds.items():
-        if min(low - (centre[kind] - WINDOW), centre[kind] + WINDOW - high) < 1e-15:
+        if low <= WINDOW[0] or high >= WINDOW[1]:
             raise SimulationError(f"dnl: sampler {k} ({kind} crossing) turns outside the window of "
-                                  f"{WINDOW * 1e12:.0f} ps around {centre[kind] * 1e12:.0f} ps")
+                                  f"{WINDOW[0] * 1e12:.0f} to {WINDOW[1] * 1e12:.0f} ps after the clock")
         effective[(k, kind)] = (low + high) / 2
     return effective
 

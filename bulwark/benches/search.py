@@ -4,10 +4,10 @@ from bulwark import decode, measure, trim
 from bulwark.spice import SimulationError, code_events
 
 START = 2.5e-9
-SEARCH_SKIP = 3e-9
-SEARCH_PERIODS = 3
+SEARCH_SKIP = 1e-9
+SEARCH_PERIODS = 2
 LSB_SKIP = 40e-9
-LSB_PERIODS = 8
+LSB_PERIODS = 4
 LONGEST_PERIOD = 5e-9
 CLEAR_TO_START = 2e-9
 

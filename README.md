@@ -169,7 +169,7 @@ from the same devices. Every output is read as a bit only below 0.2 or above 0.8
 
 | Bench | What it measures |
 |---|---|
-| trim | the search, then the LSB at the searched code: the mean period of N0 over 8 periods from 40 ns after START, divided by 30; the search's own value beside it |
+| trim | the search, then the LSB at the searched code: the mean period of N0 over 4 periods from 40 ns after START, divided by 30; the search's own value beside it |
 | conv | 20, 57.3 and 180 ns conversions from the same history, read on DONE against the ring crossings up to the samplers' clock; linearity, gain, offset, power over the 180 ns conversion; a counter run of 1025 periods and a 1 us hold |
 | typ | release from power-down with SETTLE as the wake-up logic drives it, then the three conversions |
 | dnl | the last period's 30 crossings of the running ring, each moved by its sampler's effective crossing time for its kind, found by bisection with ramps at the ring's own slopes |
