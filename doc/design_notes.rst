@@ -322,10 +322,19 @@ DNL bisection window too narrow under mismatch
    40 ps around the median aperture that the bisection searched, so the sample gave no figure, and 8
    of the 20 samples failed in the same way. The window was centred from a coarse sweep of half the
    samplers on each kind, and its three steps left brackets of 10 ps. Every sampler and kind is now
-   bisected on its own over -100 to 220 ps after the clock's midpoint in six steps of four clocks,
-   which ends in brackets of 5 ps. Samples 1 and 2 at tt then gave 0.390 and 0.308 LSB, with their
-   samplers turning 4 to 58 ps after the clock (``signoff sim signoff/tdc.toml dnl --corner tt
-   --samples 2``, extracted ring), and the nominal tt figure stayed at 0.150 LSB.
+   bisected on its own over a fixed window after the clock's midpoint. The samplers turned 4 to 58 ps
+   after the clock in samples 1 and 2 at tt and 30 to 65 ps at ss and ff, so the window runs from -40
+   to 120 ps.
+
+DNL figure moved with the bisection's bracket
+   With brackets of 5 ps and then 6 ps, the tt figure read 0.150 and then 0.202 LSB and the two
+   crossing kinds 10.2 and 16.8 ps apart, because at the nominal corner every sampler shares one
+   bracket and the midpoints of two brackets can be 5 ps off together. With 2 ps brackets tt read
+   0.187 LSB and 14.9 ps, and samples 1 and 2 read 0.403 and 0.277 LSB (``signoff sim
+   signoff/tdc.toml dnl --corner tt --samples 2``, extracted ring). The bench now takes six steps of
+   2.5 ps. The clock before each test, which sets the latch's last decision, holds the inputs at
+   their rails instead of ramping them, because each ramp corner of its own costs the run a burst of
+   short time steps.
 
 Operating point printed no line voltage
    After a transient that saved only the ring node, an operating point in the same session printed no

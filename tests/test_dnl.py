@@ -82,3 +82,17 @@ def test_ramps_cross_at_the_asked_time_and_level(kind, up, down):
 def test_a_crossed_pair_reads_by_kind():
     assert crossed(1, "high") and not crossed(0, "high")
     assert crossed(0, "low") and not crossed(1, "low")
+
+
+@pytest.mark.parametrize("kind, after, inp, inn", [("high", True, VDD, 0.0), ("high", False, 0.0, VDD),
+                                                   ("low", True, 0.0, VDD), ("low", False, VDD, 0.0)])
+def test_a_held_clock_leaves_the_inputs_where_the_crossing_puts_them(kind, after, inp, inn):
+    ramps = Ramps(VDD, 0.9e-9, {})
+    ramps.held(kind, after)
+    sources = {key: numpy.array(text.split(), dtype=float).reshape(-1, 2) for key, text in ramps.sources().items()}
+    clock = ramps.clocks[0]
+    for k in range(15):
+        assert numpy.interp(clock, *sources[("inp", k)].T) == inp
+        assert numpy.interp(clock, *sources[("inn", k)].T) == inn
+    # edges only at the instants that every input shares
+    assert len({time for points in sources.values() for time in points[:, 0]}) == 3

@@ -18,10 +18,10 @@ CYCLE = 5.2e-9
 CLEAR_END, RETURN, START_AT, STOP_AT, RELEASE_AT, READ_AT = 1.0e-9, 1.1e-9, 2.6e-9, 3.0e-9, 4.7e-9, 5.1e-9
 RETURN_EDGE = 0.1e-9
 
-# samplers turn 5 to 65 ps after the clock at the corners; six steps halve the window to 5 ps
-WINDOW = (-100e-12, 220e-12)
+# samplers turn 25 to 65 ps after the clock at the corners, and mismatch moves them by up to about
+# 30 ps; six steps halve the window to 2.5 ps, since a 6 ps bracket moved the DNL by 0.05 LSB
+WINDOW = (-40e-12, 120e-12)
 BISECTIONS = 6
-EARLY, LATE = WINDOW[0] - 100e-12, WINDOW[1] + 100e-12
 
 
 def ramp_body():
@@ -75,16 +75,19 @@ class Ramps:
         self.inputs = {(side, k): [(0.0, 0.0)] for side in ("inp", "inn") for k in range(STAGES)}
         self.events = {"clr": [(0, 1)], "start": [(0, 0)], "stop": [(0, 0)]}
 
-    def cycle(self, tests):
-        """One clock of the samplers; tests[k] is (kind, offset) for sampler k, the crossing's time
-        after the clock's midpoint. Returns the time at which PH is read."""
+    def _clock(self):
         begin = self.cycles * CYCLE
         self.cycles += 1
         self.events["clr"] += [(begin, 1), (begin + CLEAR_END, 0)]
         self.events["start"] += [(begin + START_AT, 1), (begin + RELEASE_AT, 0)]
         self.events["stop"] += [(begin + STOP_AT, 1), (begin + RELEASE_AT, 0)]
-        clock = begin + STOP_AT + self.clock_delay
-        self.clocks.append(clock)
+        self.clocks.append(begin + STOP_AT + self.clock_delay)
+        return begin
+
+    def cycle(self, tests):
+        """One clock of the samplers; tests[k] is (kind, offset) for sampler k, the crossing's time
+        after the clock's midpoint. Returns the time at which PH is read."""
+        begin = self._clock()
         for k in range(STAGES):
             if k not in tests:
                 self._ramp(("inp", k), begin, [])
@@ -92,16 +95,27 @@ class Ramps:
                 continue
             kind, offset = tests[k]
             level, rising, falling = self.shapes[(k, kind)]
-            crossing = clock + offset
+            crossing = self.clocks[-1] + offset
             up = [(crossing - level / rising, 0.0), (crossing + (self.vdd - level) / rising, self.vdd)]
             down = [(crossing - (self.vdd - level) / falling, self.vdd), (crossing + level / falling, 0.0)]
             self._ramp(("inp", k), begin, up if kind == "high" else down)
             self._ramp(("inn", k), begin, down if kind == "high" else up)
         return begin + READ_AT
 
-    def _ramp(self, key, begin, points):
+    def held(self, kind, after):
+        """One clock with every sampler's inputs already at the levels that a crossing of the kind
+        leaves (after) or has not reached yet. It sets each latch's last decision with edges at
+        shared instants, since every ramp corner of its own costs the run a burst of short steps."""
+        begin = self._clock()
+        high = (kind == "high") == after
+        for k in range(STAGES):
+            self._ramp(("inp", k), begin, [], self.vdd if high else 0.0)
+            self._ramp(("inn", k), begin, [], 0.0 if high else self.vdd)
+        return begin + READ_AT
+
+    def _ramp(self, key, begin, points, level=0.0):
         last = self.inputs[key][-1][1]
-        first = points[0][1] if points else 0.0
+        first = points[0][1] if points else level
         self.inputs[key] += [(begin + RETURN, last), (begin + RETURN + RETURN_EDGE, first)] + points
 
     def sources(self):
@@ -168,11 +182,10 @@ def effective_crossings(session, code, vdd, shapes):
     # the search closes from both sides
     bounds = {(k, kind): [WINDOW[0], WINDOW[1]] for k in range(STAGES) for kind in KINDS}
     for step in range(BISECTIONS):
-        before = EARLY if step % 2 == 0 else LATE
         ramps = Ramps(vdd, delay, shapes)
         tests = []
         for kind in KINDS:
-            ramps.cycle({k: (kind, before) for k in range(STAGES)})
+            ramps.held(kind, after=step % 2 == 0)
             middle = {k: sum(bounds[(k, kind)]) / 2 for k in range(STAGES)}
             tests.append((kind, middle, len(ramps.clocks), ramps.cycle({k: (kind, middle[k]) for k in range(STAGES)})))
         time, values = run_ramps(session, code, ramps, f"bisection{step}")

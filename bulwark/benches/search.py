@@ -43,8 +43,10 @@ def search(session):
     that the search read at every code it visited."""
     frequencies = {}
 
+    # the sixth step asks again for codes that the first five ran
     def count(code):
-        frequencies[code] = frequency(session, f"search{code:02d}", code, SEARCH_SKIP, SEARCH_PERIODS, frequencies)
+        if code not in frequencies:
+            frequencies[code] = frequency(session, f"search{code:02d}", code, SEARCH_SKIP, SEARCH_PERIODS, frequencies)
         return frequencies[code] * trim.WINDOW
 
     code, saturated, _ = trim.search(count)
