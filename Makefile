@@ -2,6 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/tdc.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+JOBS ?= $(shell nproc)
 
 .PHONY: deps typ tables corners mismatch crossings check test layout extract wake datasheet
 
@@ -22,7 +23,7 @@ mismatch: layout
 	signoff sim $(CONFIG) dnl --corner tt --samples 20 --out build/mismatch
 
 crossings: layout
-	signoff sim benches/crossings.toml trim pd stability dac_range ring_start -j $$(nproc) --out build/crossings
+	signoff sim benches/crossings.toml trim pd stability dac_range ring_start -j $(JOBS) --out build/crossings
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -30,8 +31,8 @@ test: deps
 # every configuration in signoff/, the drawn ring's after its layout is written
 check: test layout
 	mkdir -p build
-	signoff run $(CONFIG) -j $$(nproc) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
-	signoff run signoff/ring.toml -j $$(nproc) | tee build/signoff_ring.log; ring=$${PIPESTATUS[0]}; \
+	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+	signoff run signoff/ring.toml -j $(JOBS) | tee build/signoff_ring.log; ring=$${PIPESTATUS[0]}; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$(( status | ring ))
 
 layout: deps
