@@ -153,6 +153,10 @@ devices, the keeper-line driver among them, stand in a column left of the line.
 The ring's schematic carries no wire estimates, because every bench of `signoff/tdc.toml` simulates
 the ring extracted from this layout (capacitance only, `signoff extract`). The schematic had assumed
 4 fF on each node, and the extracted ring runs about 12 % slower, which the DAC's range now covers.
+`signoff/ring.toml` judges the drawn ring alone with the `ring_dnl` bench (`benches/ring_dnl.sp`),
+which runs the extracted ring from a 10.3 uA bench mirror with its starving lines tied to their diodes
+and its nodes loaded by the fifteen samplers' schematics, and takes the DNL of the last period's 30
+crossings, at least 20 ns after START.
 
 ![ring layout](doc/ring_layout.png)
 
