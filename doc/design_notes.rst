@@ -377,13 +377,21 @@ Extracted ring out of the trim range at ss
    code 31 with 135.5 ps (ss at 125 C saturated with 125.3 ps). The DAC's unit is 0.36 uA (a 7.2 uA
    copy of IREF) on a base of 24 units, and the trim bench on the extracted ring then gives codes 4
    (ff, 125 C) to 29 (ss, -40 C) with 124.0 to 126.4 ps. The plan's range of codes 3 to 28 is missed
-   by one code at ss and -40 C, because the conditions span 26 codes.
+   by one code at ss and -40 C, because the conditions span 26 codes. The crossing runs give code 29
+   at ss, 1.62 V and -40 C with the passives low as well (trim bench, ``doc/crossings.rst``).
 
 Power above the row with the drawn ring, not fixed
    With the extracted ring in every bench, active power at tt came to 0.771 mW against 0.7 mW (conv
    bench). The schematic had been held to 0.63 mW with 4 fF on each node, but the drawn ring carries
    5.9 fF on every node and 4.3 and 2.8 fF on each stage's tap nets, which switch every period, so
    the ring draws about a quarter more current for the same frequency. The row stays open.
+
+Headroom at code 31 lost at 1.62 V and 125 C, not fixed
+   In the crossing runs the least Vds - Vdsat of the DAC at code 31 is -20, -48 and -88 mV at ff, tt
+   and ss, each at 1.62 V and 125 C, in the base cells' cascodes (dac_range bench, schematic DAC into
+   the extracted ring's diode). The cause is not traced yet. The DAC stays monotonic there with a step
+   error of at most 0.015 LSB, and the trim searches at those points stop at codes 4, 8 and 20, so the
+   LSB row is met, but the top codes no longer come from saturated cascodes.
 
 Bias
 ----
@@ -440,3 +448,10 @@ Hand-over late at tt, not fixed
    hand-over, and the pbias line 0.7 mV. The DAC alone takes 78 to 92 ns to come within 1 %
    (``benches/dac.sp``), against 40 to 60 ns in the release budget. The release bench of the command
    benches does not yet include the bias cell.
+
+nbias buffer static error at 1.62 V and 125 C, not fixed
+   In the crossing runs the nbias precharge buffer's loop gain falls to 28, 26 and 23 dB at ff, tt and
+   ss at 1.62 V and 125 C, against 45 to 53 dB at the other points, and its static error reaches
+   -3.0, -4.2 and -6.5 mV against the 0.5 mV of the release budget (stability bench, schematic bias
+   cell with the extracted ring's diodes). The cause is not traced yet. The phase margin there is
+   still 118 to 128 degrees.

@@ -27,7 +27,8 @@ First review
        low-threshold pMOS, because the standard pMOS threshold at ss and -40 C leaves no headroom.
      - ``benches/dac.sp`` prints the least Vds - Vdsat of every biased DAC device and the IREF headroom
        at each corner. Every command bench feeds IREF from a pMOS mirror of kit devices. The crossing
-       runs at ss, 1.98 V and ff, 1.62 V are not built yet.
+       runs (``doc/crossings.rst``) give 132 mV at ss, 1.98 V, -40 C, but at 1.62 V and 125 C they give
+       -20, -48 and -88 mV at code 31 at ff, tt and ss, where the searched codes are 4, 8 and 20.
    * - 2
      - The search keeps the largest code whose count is below 267, so the trim error is one-sided by up
        to a full step.
@@ -64,7 +65,8 @@ First review
      - moderate
      - IREF is stepped on as PD falls. Settling is judged against the mean of the last 200 ns of a 1 us
        run.
-     - Row release at every corner (release bench). The crossing run at ss, 1.98 V is not built yet.
+     - Row release at every corner (release bench). The crossing runs time the DAC's release alone
+       (dac_range bench, ``doc/crossings.rst``), and the release bench does not run there.
    * - 8
      - A word read at DONE can be 16 periods wrong while a carry still ripples.
      - moderate

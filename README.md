@@ -186,7 +186,7 @@ from the same devices. Every output is read as a bit only below 0.2 or above 0.8
 | `make check` | the unit tests, the ring's layout, then `signoff run` on `signoff/tdc.toml` and `signoff/ring.toml`, then `signoff/pending` |
 | `make tables` | gm/ID and starved-inverter delay tables of the kit's devices, into `build/tables` |
 | `make corners`, `make mismatch` | the benches at tt, ss and ff, and the DNL bench over 20 mismatch samples |
-| `make crossings` | the shortest benches at the crossings of supply, temperature, process and passives (`benches/crossings.toml`) |
+| `make crossings` | the shortest benches at the crossings of supply, temperature, process and passives (`benches/crossings.toml`), with results in `doc/crossings.rst`; `JOBS=2` limits it to two runs at a time |
 | `make layout` | the ring's layout from `layout/ring.py` into `build/layout/ring.gds`, and its picture `doc/ring_layout.png` |
 | `make extract` | DRC and LVS of the ring, then its extracted netlist `build/extracted/ring.spice` |
 
