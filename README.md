@@ -153,6 +153,10 @@ devices, the keeper-line driver among them, stand in a column left of the line.
 The ring's schematic carries no wire estimates, because every bench of `signoff/tdc.toml` simulates
 the ring extracted from this layout (capacitance only, `signoff extract`). The schematic had assumed
 4 fF on each node, and the extracted ring runs about 12 % slower, which the DAC's range now covers.
+`signoff/ring.toml` judges the drawn ring alone with the `ring_dnl` bench (`benches/ring_dnl.sp`),
+which runs the extracted ring from a 10.3 uA bench mirror with its starving lines tied to their diodes
+and its nodes loaded by the fifteen samplers' schematics, and takes the DNL of the last period's 30
+crossings, at least 20 ns after START.
 
 ![ring layout](doc/ring_layout.png)
 
@@ -182,7 +186,7 @@ from the same devices. Every output is read as a bit only below 0.2 or above 0.8
 | `make check` | the unit tests, the ring's layout, then `signoff run` on `signoff/tdc.toml` and `signoff/ring.toml`, then `signoff/pending` |
 | `make tables` | gm/ID and starved-inverter delay tables of the kit's devices, into `build/tables` |
 | `make corners`, `make mismatch` | the benches at tt, ss and ff, and the DNL bench over 20 mismatch samples |
-| `make crossings` | the shortest benches at the crossings of supply, temperature, process and passives (`benches/crossings.toml`) |
+| `make crossings` | the shortest benches at the crossings of supply, temperature, process and passives (`benches/crossings.toml`), with results in `doc/crossings.rst`; `JOBS=2` limits it to two runs at a time |
 | `make layout` | the ring's layout from `layout/ring.py` into `build/layout/ring.gds`, and its picture `doc/ring_layout.png` |
 | `make extract` | DRC and LVS of the ring, then its extracted netlist `build/extracted/ring.spice` |
 
