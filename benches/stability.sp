@@ -30,7 +30,7 @@ venable enable 0 {vdd}
 venableb enableb 0 0
 xreference vdd 0 enable enableb ib nfold pfold ncasc pcasc pmcasc bias_reference
 xnbuffer vdd 0 enable ib nout nbuffer nfold pfold ncasc pcasc bias_nbuffer
-xpbuffer vdd vdd 0 enable enableb pb pout pbuffer nfold pfold ncasc pmcasc bias_pbuffer
+xpbuffer vdd vdd 0 vdd enable enableb pb pout pbuffer nfold pfold ncasc pmcasc bias_pbuffer
 vnprobe nout nbuffer dc 0 ac 1
 inprobe 0 nout dc 0 ac 0
 vpprobe pout pbuffer dc 0 ac 0

@@ -396,14 +396,17 @@ Line charged too slowly through single-device switches
 Buffer bias too slow once the cascodes were long
    Cascodes of 2 and 4 um, added for gain, put about 25 pF on the cascode bias nodes, which their
    120 uA branches took several hundred ns to charge, so the lines were still 0.9 V short at the
-   hand-over. The cascodes are 1 to 2 um long and the bias branches carry 120 uA at tt.
+   hand-over. The cascodes were cut to 1 to 2 um with 120 uA branches, which still left the pbias
+   buffer's mirror cascodes too slow (see the release entry below).
 
 Low-voltage cascode mirror in triode at ff
    With lvt devices the pbias buffer's mirror had too low a threshold at ff and 125 C for its own
    cascode, which fell into triode and left 15 to 65 mV of static error. The mirror uses standard
-   devices. The pbias buffer still shows 1.3 to 1.9 mV of static error in the stability bench, and
-   1.8 to 4.2 mV in the bias cell, whose supply switch takes some of its headroom. That is above the
-   0.5 mV budget, while the nbias buffer shows 0.39 to 0.49 mV.
+   devices. The pbias buffer still shows 1.5, 1.9 and 2.4 mV of static error at tt, ss and ff in the
+   stability bench, and the pbias line is 1.3 to 2.8 mV off at the release bench's hand-over,
+   above the 0.5 mV budget, while the nbias buffer shows 0.49 to 0.61 mV in the stability bench. The error is the mirror's
+   diode node, 0.3 to 0.4 V below the output, over a loop gain of 36 to 46 dB. An lvt mirror at the
+   ring diode's density would remove it, but its cascode falls into triode at ff.
 
 Loop gain read across the filter resistor
    With the loop opened at the buffer's feedback input, the loop gain came out negative at low
@@ -434,9 +437,50 @@ Active power above the 0.63 mW budget, not fixed
    twice IB and the ring most of the rest. The next attempts are a pbias branch at half the current,
    with a longer stack for the same gate area, and a smaller inverter pmos.
 
-Hand-over late at tt, not fixed
-   In a release run of the dac, ring and bias cell at tt and code 16 (IREF on as PD falls, SETTLE for
-   219 ns), the nbias line is still 9.8 mV short 180 ns after PD falls and 1.4 mV short at the
-   hand-over, and the pbias line 0.7 mV. The DAC alone takes 78 to 92 ns to come within 1 %
-   (``benches/dac.sp``), against 40 to 60 ns in the release budget. The release bench of the command
-   benches does not yet include the bias cell.
+Pbias line driven below its diode at release
+   In the release bench (whole macro, extracted ring) the pbias line sat 712 mV below its diode at
+   the hand-over at tt and 439 mV at ss, and the ring was still more than 1 % off its final
+   frequency at 298 ns at tt, ss and ff. Three faults added up. The pbias buffer's mirror cascodes
+   (34 fingers of 98.8 by 2 um a side) put about 110 pF on their bias node, which its 120 uA branch
+   took over 500 ns to pull down, so the cascodes stayed off, the buffer could only sink current and
+   it pulled the line to 0.35 V. The input pair's well sat on the switched supply, whose rise at
+   release lifted the pbias node 0.8 V above VDD through the input gates for about 60 ns. And the
+   tail, fed through the header, had under 100 mV of headroom, so the buffer slewed on a fraction of
+   its tail current and settled with a time constant near 35 ns. The attempts below were run on a
+   deck of the dac, the extracted ring and the bias cell at code 8 (tt) and 24 (ss), then on the
+   release bench.
+
+   ======= ================================================ =========================================
+   Attempt Change                                           Result
+   ======= ================================================ =========================================
+   1       mirror cascodes 0.5 um and nmos cascodes 1 um at bias nodes settle within 60 ns and the
+           the same W/L, cascode bias branches at four      pbias node no longer rises, but at tt the
+           units (480 uA at tt), input pair's well on VDD   line is still 8 mV above its diode at the
+                                                            hand-over (block deck)
+   2       tail and tail switch on VDD, input pair 0.5 um   at tt the line is within 1 mV by 180 ns
+                                                            and 1.3 mV off at the hand-over, at ss
+                                                            5.1 mV off, from the header's 76 mV drop
+                                                            (block deck)
+   3       mirror, its cascodes and output capacitors on    release met: 158.7 ns at tt, see below
+           VDD, header twice as wide
+   ======= ================================================ =========================================
+
+   The release bench then gives these figures on the extracted ring. The hand-over errors are
+   mostly the buffers' static errors. At ss the nbias line is still settling at the hand-over,
+   and the two lines' errors partly cancel in the ring's frequency, so the margin there is small.
+
+   ============================= ======== ======== ========
+   Figure                        tt       ss       ff
+   ============================= ======== ======== ========
+   Searched code                 6        29       4
+   Settling to 1 % (ns)          158.7    171.3    148.8
+   Error at 300 ns (%)           -0.23    -0.77    -0.35
+   NG - NB at hand-over (mV)     -0.55    -3.12    -0.49
+   PG - PB at hand-over (mV)     -1.32    -2.68    -2.80
+   ============================= ======== ======== ========
+
+Mirror cascodes' well forward-biased in power-down
+   With the pbias buffer's mirror moved to VDD, its park device held the cascodes' drains at VDD
+   while their well, still on the switched supply, fell in power-down. The junction conducted and
+   the macro drew 15.8 uA at ff (pd bench). The cascodes share the mirror's well on VDD, and the
+   macro draws 1.70 uA.

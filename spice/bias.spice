@@ -61,104 +61,48 @@ xcomp1 OUT VSS bias_ncap
 .ends
 
 * folded cascode buffer for the pbias line, pmos inputs
-.subckt bias_pbuffer VDD VMIRROR VSS ENABLE ENABLEB IN FB OUT NFOLD PFOLD NCASC PMCASC
-xtail_0 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ 1200 uA at tt: slews 40 pF through 1 V in about 40 ns
-xtail_1 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 2 of 4
-xtail_2 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 3 of 4
-xtail_3 tail PFOLD tailsw VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 4 of 4
-xtailsw tailsw ENABLEB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ switch, about 50 mV
-xinp_0 fold1 IN tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ gm near 4 mS; the pbias node carries its gate
-xinp_1 fold1 IN tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
-xinn_0 fold2 FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ as the other input
-xinn_1 fold2 FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
+.subckt bias_pbuffer VDD VMIRROR VSS WELL ENABLE ENABLEB IN FB OUT NFOLD PFOLD NCASC PMCASC
+xtail_0 tail PFOLD tailsw WELL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ 1200 uA at tt: slews 40 pF through 1 V in about 40 ns
+xtail_1 tail PFOLD tailsw WELL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 2 of 4
+xtail_2 tail PFOLD tailsw WELL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 3 of 4
+xtail_3 tail PFOLD tailsw WELL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ part 4 of 4
+xtailsw tailsw ENABLEB WELL WELL sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ switch, about 20 mV; standard threshold, so it needs no header
+* The tail and the input pair sit in a well on VDD. On the switched supply, the well's rise at
+* release lifted the pbias node 0.8 V above VDD through the input gates.
+xinp_0 fold1 IN tail WELL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 0.5 um: lower Vsg, so the tail keeps its headroom at tt and ff; the pbias node carries its gate
+xinp_1 fold1 IN tail WELL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
+xinn_0 fold2 FB tail WELL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ as the other input
+xinn_1 fold2 FB tail WELL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
 xsource1_0 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1440 uA, above the tail current
 xsource1_1 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 2
 xsource2_0 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1440 uA, above the tail current
 xsource2_1 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 2
-xcascode1_0 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ four times the source's length for output resistance
-xcascode1_1 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 8
-xcascode1_2 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 8
-xcascode1_3 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 8
-xcascode1_4 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 8
-xcascode1_5 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 6 of 8
-xcascode1_6 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 7 of 8
-xcascode1_7 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 8 of 8
-xcascode2_0 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ four times the source's length for output resistance
-xcascode2_1 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 8
-xcascode2_2 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 8
-xcascode2_3 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 8
-xcascode2_4 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 5 of 8
-xcascode2_5 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 6 of 8
-xcascode2_6 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 7 of 8
-xcascode2_7 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 8 of 8
-xmcascode1_0 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ at the bias density, four times the mirror's length
-xmcascode1_1 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 2 of 34
-xmcascode1_2 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 3 of 34
-xmcascode1_3 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 4 of 34
-xmcascode1_4 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 5 of 34
-xmcascode1_5 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 6 of 34
-xmcascode1_6 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 7 of 34
-xmcascode1_7 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 8 of 34
-xmcascode1_8 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 9 of 34
-xmcascode1_9 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 10 of 34
-xmcascode1_10 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 11 of 34
-xmcascode1_11 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 12 of 34
-xmcascode1_12 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 13 of 34
-xmcascode1_13 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 14 of 34
-xmcascode1_14 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 15 of 34
-xmcascode1_15 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 16 of 34
-xmcascode1_16 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 17 of 34
-xmcascode1_17 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 18 of 34
-xmcascode1_18 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 19 of 34
-xmcascode1_19 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 20 of 34
-xmcascode1_20 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 21 of 34
-xmcascode1_21 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 22 of 34
-xmcascode1_22 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 23 of 34
-xmcascode1_23 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 24 of 34
-xmcascode1_24 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 25 of 34
-xmcascode1_25 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 26 of 34
-xmcascode1_26 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 27 of 34
-xmcascode1_27 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 28 of 34
-xmcascode1_28 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 29 of 34
-xmcascode1_29 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 30 of 34
-xmcascode1_30 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 31 of 34
-xmcascode1_31 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 32 of 34
-xmcascode1_32 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 33 of 34
-xmcascode1_33 mirror PMCASC high1 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 34 of 34
-xmcascode2_0 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ at the bias density, four times the mirror's length
-xmcascode2_1 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 2 of 34
-xmcascode2_2 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 3 of 34
-xmcascode2_3 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 4 of 34
-xmcascode2_4 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 5 of 34
-xmcascode2_5 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 6 of 34
-xmcascode2_6 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 7 of 34
-xmcascode2_7 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 8 of 34
-xmcascode2_8 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 9 of 34
-xmcascode2_9 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 10 of 34
-xmcascode2_10 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 11 of 34
-xmcascode2_11 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 12 of 34
-xmcascode2_12 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 13 of 34
-xmcascode2_13 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 14 of 34
-xmcascode2_14 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 15 of 34
-xmcascode2_15 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 16 of 34
-xmcascode2_16 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 17 of 34
-xmcascode2_17 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 18 of 34
-xmcascode2_18 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 19 of 34
-xmcascode2_19 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 20 of 34
-xmcascode2_20 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 21 of 34
-xmcascode2_21 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 22 of 34
-xmcascode2_22 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 23 of 34
-xmcascode2_23 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 24 of 34
-xmcascode2_24 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 25 of 34
-xmcascode2_25 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 26 of 34
-xmcascode2_26 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 27 of 34
-xmcascode2_27 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 28 of 34
-xmcascode2_28 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 29 of 34
-xmcascode2_29 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 30 of 34
-xmcascode2_30 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 31 of 34
-xmcascode2_31 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 32 of 34
-xmcascode2_32 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 33 of 34
-xmcascode2_33 OUT PMCASC high2 VDD sky130_fd_pr__pfet_01v8_lvt w=98.8235 l=2 ad=28.66 as=28.66 pd=198.2 ps=198.2 $ part 34 of 34
+xcascode1_0 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1 um: the cascode gates, 10 pF in all, settle within 60 ns
+xcascode1_1 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 4
+xcascode1_2 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 4
+xcascode1_3 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 4
+xcascode2_0 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1 um: the cascode gates, 10 pF in all, settle within 60 ns
+xcascode2_1 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 4
+xcascode2_2 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 4
+xcascode2_3 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 4
+xmcascode1_0 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ at the bias density; 0.5 um keeps the cascode bias node near 7 pF
+xmcascode1_1 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
+xmcascode1_2 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
+xmcascode1_3 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
+xmcascode1_4 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
+xmcascode1_5 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
+xmcascode1_6 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
+xmcascode1_7 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
+xmcascode1_8 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
+xmcascode2_0 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ at the bias density; 0.5 um keeps the cascode bias node near 7 pF
+xmcascode2_1 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
+xmcascode2_2 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
+xmcascode2_3 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
+xmcascode2_4 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
+xmcascode2_5 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
+xmcascode2_6 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
+xmcascode2_7 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
+xmcascode2_8 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
 xmirror1_0 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ standard threshold: the lvt device's is too low for this mirror at ff
 xmirror1_1 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
 xmirror1_2 high1 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
@@ -182,7 +126,7 @@ xcomp1 OUT VMIRROR bias_pcap
 xpark_mirror mirror ENABLE VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the mirror off
 .ends
 
-* buffer bias from the nbias diode, 120 uA a branch at tt
+* buffer bias from the nbias diode, 120 uA a branch at tt and 480 uA in the cascode branches
 .subckt bias_reference VDD VSS ENABLE ENABLEB NB NFOLD PFOLD NCASC PCASC PMCASC
 xcopy PFOLD NB copysw VSS sky130_fd_pr__nfet_01v8 w=4 l=0.42 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 nbias units
 xcopysw copysw ENABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
@@ -191,12 +135,15 @@ xpark_pfold PFOLD ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xnfold_source NFOLD PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one pmos bias unit
 xnfold NFOLD NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ nmos bias unit, low overdrive for headroom
 xpark_nfold NFOLD ENABLEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the nmos sources off
-xpcasc_source PCASC NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one nmos bias unit
-xpcasc PCASC PCASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
-xpmcasc_source PMCASC NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one nmos bias unit
-xpmcasc PMCASC PMCASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 of the unit's W/L: the mirror keeps its headroom at ff
-xncasc_source NCASC PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one pmos bias unit
-xncasc NCASC NCASC VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
+xpcasc_source PCASC NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ four nmos bias units: the cascode gates settle within 60 ns
+xpcasc PCASC PCASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
+xpmcasc_source PMCASC NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ four nmos bias units
+xpmcasc PMCASC PMCASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 0.3 of the unit's W/L: the mirror keeps its headroom at ff
+xncasc_source_0 NCASC PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four pmos bias units
+xncasc_source_1 NCASC PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ part 2 of 4
+xncasc_source_2 NCASC PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ part 3 of 4
+xncasc_source_3 NCASC PFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ part 4 of 4
+xncasc NCASC NCASC VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ a tenth of the unit's W/L: the sources keep about an overdrive of margin
 cw_pfold PFOLD VSS 20f $ wire estimate
 cw_nfold NFOLD VSS 20f $ wire estimate
 .ends
@@ -271,17 +218,25 @@ cw_enableb enableb VSS 20f $ wire estimate
 * supply switch
 * The buffers' wide lvt devices leak about 11 uA at ff and 125 C with their gates parked, so
 * the buffers and their bias run from a switched supply.
-xheader_0 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ about 30 mV at the buffers' 4 mA; hvt for its own leakage
-xheader_1 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 2 of 5
-xheader_2 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 3 of 5
-xheader_3 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 4 of 5
-xheader_4 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 5 of 5
+xheader_0 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ about 30 mV at the buffers' 5 mA at ss; hvt for its own leakage
+xheader_1 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 2 of 10
+xheader_2 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 3 of 10
+xheader_3 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 4 of 10
+xheader_4 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 5 of 10
+xheader_5 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 6 of 10
+xheader_6 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 7 of 10
+xheader_7 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 8 of 10
+xheader_8 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 9 of 10
+xheader_9 supply enableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=90 l=0.15 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ part 10 of 10
 cw_supply supply VSS 50f $ wire estimate
 
 * buffers, in unity gain
+* The pbias buffer's mirror, tail switch and wells run from VDD, because the header's drop left
+* its mirror and tail in triode at ss. The mirror and the tail switch are standard-threshold
+* devices, parked off in power-down.
 xreference supply VSS enable enableb NB nfold pfold ncasc pcasc pmcasc bias_reference
 xnbuffer supply VSS enable NB nout nout nfold pfold ncasc pcasc bias_nbuffer
-xpbuffer supply supply VSS enable enableb PB pout pout nfold pfold ncasc pmcasc bias_pbuffer
+xpbuffer supply VDD VSS VDD enable enableb PB pout pout nfold pfold ncasc pmcasc bias_pbuffer
 xnswitch VDD VSS enable enableb nout NB NG bias_nswitch
 xpswitch VDD VSS enable enableb pout PB PG bias_pswitch
 
