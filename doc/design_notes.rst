@@ -404,8 +404,8 @@ Low-voltage cascode mirror in triode at ff
    cascode, which fell into triode and left 15 to 65 mV of static error. The mirror uses standard
    devices. The pbias buffer still shows 1.5, 1.9 and 2.4 mV of static error at tt, ss and ff in the
    stability bench, and the pbias line is 1.3 to 2.8 mV off at the release bench's hand-over,
-   above the 0.5 mV budget, while the nbias buffer shows 0.49 to 0.61 mV in the stability bench. The error is the mirror's
-   diode node, 0.3 to 0.4 V below the output, over a loop gain of 36 to 46 dB. An lvt mirror at the
+   above the 0.5 mV budget, while the nbias buffer shows 0.49 to 0.61 mV in the stability bench.
+   The error is the mirror's diode node, 0.3 to 0.4 V below the output, over a loop gain of 36 to 46 dB. An lvt mirror at the
    ring diode's density would remove it, but its cascode falls into triode at ff.
 
 Loop gain read across the filter resistor
@@ -429,7 +429,9 @@ Jitter of the bias chain above target, not fixed
    30 ps at every corner. The filtered plateau of the relative current PSD is 3 to 6e-13 /Hz, of
    which the resistors' noise frozen on the lines is about half, since the starving devices run at
    gm/I of 3.6 to 6.6 /V rather than 4, and the ring's trim exponent is 0.48 to 0.73. The next attempts
-   are a lower-noise DAC unit and a larger line capacitor.
+   are a lower-noise DAC unit and a larger line capacitor. Those figures come from the schematic
+   ring. With the extracted ring the bench gives 28.0, 23.7 and 32.8 ps, against 28.0, 23.6 and
+   32.6 ps before the release fix, so the fix leaves the noise as it was.
 
 Active power above the 0.63 mW budget, not fixed
    One 180 ns conversion of the whole macro at tt and code 8 draws 0.642 mW with 4 fF of wire on each
