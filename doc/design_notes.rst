@@ -198,6 +198,37 @@ LVS against ideal capacitors
    capacitors. ``make layout`` writes the schematic without them for LVS, since the extraction carries
    the drawn wiring.
 
+Power above the row with the drawn ring
+   With the extracted ring in every bench, active power at tt came to 0.771 mW against 0.7 mW (conv
+   bench, code 6). The schematic had been held to 0.63 mW with 4 fF on each node, but the drawn ring
+   carries 5.9 fF on every node and 4.3 and 2.8 fF on each stage's tap nets. One 180 ns conversion of
+   the conv bench's deck at tt and code 6, with every block and each group of the extracted ring's
+   devices on its own supply source (a run outside the benches), split the power as follows.
+
+   ============================================================  ==========  ==========
+   Supply                                                         Before      After
+   ============================================================  ==========  ==========
+   Ring stages (starving, run and inverter devices, keepers)      332 uW      328 uW
+   Tap gates of the ring                                          172 uW      39 uW
+   Counters                                                       192 uW      196 uW
+   DAC (IREF copy, cascode bias, IB)                              33 uW       33 uW
+   IREF                                                           18 uW       18 uW
+   pbias diode branch                                             18 uW       18 uW
+   Ring line drivers, control, samplers, Schmitt buffers, bias    6 uW        6 uW
+   Total                                                          771 uW      637 uW
+   ============================================================  ==========  ==========
+
+   Every tap gate switched in every period, although only the taps of stages 0 and 1 clock a
+   counter, and the thirteen others drew about 134 uW. In those stages the nand's nMOS enable is now
+   tied to VSS in li, so tapb stays high and the tap output low, while the tap's input devices still
+   load the node as in the two live taps. The ring then runs 1.3 % faster at the same code (126.1
+   against 124.5 ps at code 6 in the split run), because the held taps' nets no longer swing against
+   the node. The conv bench at tt then gives 0.637 mW at code 6 (extracted ring, other blocks
+   schematic), with the INL at 0.57 LSB and a word error of 1 LSB. The INL was 0.16 LSB before,
+   and it rose because the 20 ns word now lies one LSB above its 155 crossings, within the word
+   error; the crossings alone lie 0.2 LSB off their line. The counters are now the largest item after
+   the ring stages.
+
 Sampler
 -------
 
@@ -377,13 +408,10 @@ Extracted ring out of the trim range at ss
    code 31 with 135.5 ps (ss at 125 C saturated with 125.3 ps). The DAC's unit is 0.36 uA (a 7.2 uA
    copy of IREF) on a base of 24 units, and the trim bench on the extracted ring then gives codes 4
    (ff, 125 C) to 29 (ss, -40 C) with 124.0 to 126.4 ps. The plan's range of codes 3 to 28 is missed
-   by one code at ss and -40 C, because the conditions span 26 codes.
-
-Power above the row with the drawn ring, not fixed
-   With the extracted ring in every bench, active power at tt came to 0.771 mW against 0.7 mW (conv
-   bench). The schematic had been held to 0.63 mW with 4 fF on each node, but the drawn ring carries
-   5.9 fF on every node and 4.3 and 2.8 fF on each stage's tap nets, which switch every period, so
-   the ring draws about a quarter more current for the same frequency. The row stays open.
+   by one code at ss and -40 C, because the conditions span 26 codes. With the unused taps held
+   (Ring layout, Power above the row with the drawn ring) the ring runs 1.3 % faster, and the trim
+   bench gives code 28 with 124.7 ps at ss and -40 C and code 4 with 123.9 ps at ff and 125 C, so
+   every code lies in the range with no change of the DAC. Both ends sit on the range's limits.
 
 Bias
 ----
@@ -428,11 +456,14 @@ Jitter of the bias chain above target, not fixed
    gm/I of 3.6 to 6.6 /V rather than 4, and the ring's trim exponent is 0.48 to 0.73. The next attempts
    are a lower-noise DAC unit and a larger line capacitor.
 
-Active power above the 0.63 mW budget, not fixed
+Active power above the 0.63 mW budget
    One 180 ns conversion of the whole macro at tt and code 8 draws 0.642 mW with 4 fF of wire on each
    ring node, against 0.63 mW before extraction (0.673 mW in the first cut). The bias branches carry
-   twice IB and the ring most of the rest. The next attempts are a pbias branch at half the current,
-   with a longer stack for the same gate area, and a smaller inverter pmos.
+   twice IB and the ring most of the rest. The next attempts were to be a pbias branch at half the
+   current, with a longer stack for the same gate area, and a smaller inverter pmos. Neither was
+   tried, because a split by supply showed the unused tap gates and the counters ahead of the bias
+   branches, and holding the unused taps met the row (Ring layout, Power above the row with the
+   drawn ring).
 
 Hand-over late at tt, not fixed
    In a release run of the dac, ring and bias cell at tt and code 16 (IREF on as PD falls, SETTLE for

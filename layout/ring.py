@@ -21,7 +21,7 @@ STAGE = [
     ("ninv", "nfet_01v8_lvt", 1.89, 0.15, 2, "OUT", "IN", "nlower"),
     [("nreset", "nfet_01v8", 0.42, 0.15, 1, "OUT", "RESET", "VSS"),
      ("ntapa", "nfet_01v8", 0.42, 0.15, 1, "tapb", "OUT", "tapmid")],
-    [("ntapb", "nfet_01v8", 0.42, 0.15, 1, "tapmid", "TAPEN", "VSS"),
+    [("ntapb", "nfet_01v8", 0.42, 0.15, 1, "tapmid", "TAPEN_N", "VSS"),
      ("ntapout", "nfet_01v8", 0.42, 0.15, 1, "TAP", "tapb", "VSS")],
     ("nstarve", "nfet_01v8", 9.0, 0.42, 3, "nlower", "NBIAS", "nrail"),
     ("nrun", "nfet_01v8_lvt", 6.0, 0.15, 2, "nrail", "ENABLE", "VSS"),
@@ -32,7 +32,7 @@ STAGE = [
 # must not overlap in height. The reset and tap-enable lanes reach their met3
 # rows through short stubs, the input shares the rail track, whose pieces end
 # beyond the inverters, and the empty place keeps the output track apart.
-STAGE_TRACKS = [["VDD", "VSS", "IN", "RESETB", "RESET"], ["TAPEN"], ["OUT"], [],
+STAGE_TRACKS = [["VDD", "VSS", "IN", "RESETB", "RESET"], ["TAPEN", "TAPEN_N"], ["OUT"], [],
                 ["prail", "pupper", "nlower", "nrail"], ["tapb"], ["TAP"]]
 
 # nets whose pieces above and below the nwell edge each reach their own met3 row
@@ -504,7 +504,8 @@ def stage_nets(k):
     names = {
         "IN": f"N{(k - 1) % STAGES}", "OUT": f"N{k}",
         "PBIAS": "PG", "NBIAS": "NG", "RUNB": "runb", "ENABLE": "enable",
-        "TAPEN": "tapen", "RESET": "reset" if reset_low else "VSS",
+        "TAPEN": "tapen", "TAPEN_N": "tapen" if k < 2 else "VSS",
+        "RESET": "reset" if reset_low else "VSS",
         "RESETB": "VDD" if reset_low else "resetb",
         "TAP": {0: "CKA", 1: "CKB"}.get(k, f"tap{k}"),
         "KEEP": "keep", "KEEPB": "keepb", "VDD": "VDD", "VSS": "VSS",
@@ -520,6 +521,8 @@ def tied_devices(k):
         devices.add("preset")
     if nets("RESET") == "VSS":
         devices.add("nreset")
+    if nets("TAPEN_N") == "VSS":
+        devices.add("ntapb")
     return devices
 
 
@@ -571,7 +574,7 @@ def ring():
 
     # met3 rows for the shared lines and four jumps, beside the met3 pads of
     # the two met4 node channels; the tap enable has a row on each side
-    buses = [("tapen", y) for y in stage.lane_y("TAPEN")] + [
+    buses = [("tapen", y) for y in stage.lane_y("TAPEN") + stage.lane_y("TAPEN_N")] + [
         ("resetb", stage.lane_y("RESETB")[0]),
         ("reset", stage.lane_y("RESET")[0]),
         ("PB", stage.lane_y("PBIAS")[0]),

@@ -1,5 +1,5 @@
 * ring stage
-.subckt ring_stage VDD VSS IN OUT NBIAS PBIAS RUNB ENABLE TAPEN RESET RESETB KEEP KEEPB TAP
+.subckt ring_stage VDD VSS IN OUT NBIAS PBIAS RUNB ENABLE TAPEN TAPEN_N RESET RESETB KEEP KEEPB TAP
 xprun prail RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ rail side: under 0.1 V drop at 240 uA, ss
 xpstarve pupper PBIAS prail VDD sky130_fd_pr__pfet_01v8_lvt w=19.8 l=0.35 ad=5.742 as=5.742 pd=40.18 ps=40.18 $ 18 pbias units against the diode's one: lower overdrive, so the stage stays current-limited at ss and -40 C
 xpinv OUT IN pupper VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ standard pmos at 0.15 um: strong for its gate load, so the stage is limited by its starving current
@@ -24,10 +24,14 @@ xnreset OUT RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xpreset OUT RESETB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hvt for leakage
 
 * tap, nand and inverter
+* Only stages 0 and 1 clock a counter. The other stages tie the nand's nmos enable to VSS, so
+* their tap nets stay still while the input devices load the node as in the two live taps.
+* While the count enable is high such a tap's tapb is held only by its input pmos, which
+* recharges it every period.
 xptapa tapb OUT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on the node
 xptapb tapb TAPEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xntapa tapb OUT tapmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on the node
-xntapb tapmid TAPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xntapb tapmid TAPEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xptapout TAP tapb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the nand, hvt for leakage
 xntapout TAP tapb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the nand
 .ends
@@ -104,19 +108,19 @@ xpkeep keep keepb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 * Nodes 0, 1 and the odd nodes reset low, the even nodes from 2 reset high. Stage 1 is the one
 * stage that disagrees with the pattern, so its pmos keeper stays off and it does not fight
 * its reset device.
-xstage0 VDD VSS N14 N0 NG PG runb enable tapen reset VDD keep keepb CKA ring_stage
-xstage1 VDD VSS N0 N1 NG PG runb enable tapen reset VDD keep VDD CKB ring_stage
-xstage2 VDD VSS N1 N2 NG PG runb enable tapen VSS resetb keep keepb tap2 ring_stage
-xstage3 VDD VSS N2 N3 NG PG runb enable tapen reset VDD keep keepb tap3 ring_stage
-xstage4 VDD VSS N3 N4 NG PG runb enable tapen VSS resetb keep keepb tap4 ring_stage
-xstage5 VDD VSS N4 N5 NG PG runb enable tapen reset VDD keep keepb tap5 ring_stage
-xstage6 VDD VSS N5 N6 NG PG runb enable tapen VSS resetb keep keepb tap6 ring_stage
-xstage7 VDD VSS N6 N7 NG PG runb enable tapen reset VDD keep keepb tap7 ring_stage
-xstage8 VDD VSS N7 N8 NG PG runb enable tapen VSS resetb keep keepb tap8 ring_stage
-xstage9 VDD VSS N8 N9 NG PG runb enable tapen reset VDD keep keepb tap9 ring_stage
-xstage10 VDD VSS N9 N10 NG PG runb enable tapen VSS resetb keep keepb tap10 ring_stage
-xstage11 VDD VSS N10 N11 NG PG runb enable tapen reset VDD keep keepb tap11 ring_stage
-xstage12 VDD VSS N11 N12 NG PG runb enable tapen VSS resetb keep keepb tap12 ring_stage
-xstage13 VDD VSS N12 N13 NG PG runb enable tapen reset VDD keep keepb tap13 ring_stage
-xstage14 VDD VSS N13 N14 NG PG runb enable tapen VSS resetb keep keepb tap14 ring_stage
+xstage0 VDD VSS N14 N0 NG PG runb enable tapen tapen reset VDD keep keepb CKA ring_stage
+xstage1 VDD VSS N0 N1 NG PG runb enable tapen tapen reset VDD keep VDD CKB ring_stage
+xstage2 VDD VSS N1 N2 NG PG runb enable tapen VSS VSS resetb keep keepb tap2 ring_stage
+xstage3 VDD VSS N2 N3 NG PG runb enable tapen VSS reset VDD keep keepb tap3 ring_stage
+xstage4 VDD VSS N3 N4 NG PG runb enable tapen VSS VSS resetb keep keepb tap4 ring_stage
+xstage5 VDD VSS N4 N5 NG PG runb enable tapen VSS reset VDD keep keepb tap5 ring_stage
+xstage6 VDD VSS N5 N6 NG PG runb enable tapen VSS VSS resetb keep keepb tap6 ring_stage
+xstage7 VDD VSS N6 N7 NG PG runb enable tapen VSS reset VDD keep keepb tap7 ring_stage
+xstage8 VDD VSS N7 N8 NG PG runb enable tapen VSS VSS resetb keep keepb tap8 ring_stage
+xstage9 VDD VSS N8 N9 NG PG runb enable tapen VSS reset VDD keep keepb tap9 ring_stage
+xstage10 VDD VSS N9 N10 NG PG runb enable tapen VSS VSS resetb keep keepb tap10 ring_stage
+xstage11 VDD VSS N10 N11 NG PG runb enable tapen VSS reset VDD keep keepb tap11 ring_stage
+xstage12 VDD VSS N11 N12 NG PG runb enable tapen VSS VSS resetb keep keepb tap12 ring_stage
+xstage13 VDD VSS N12 N13 NG PG runb enable tapen VSS reset VDD keep keepb tap13 ring_stage
+xstage14 VDD VSS N13 N14 NG PG runb enable tapen VSS VSS resetb keep keepb tap14 ring_stage
 .ends

@@ -65,6 +65,12 @@ sign-off either. Both planted faults were caught.
 | Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 1 | 1 |
 | Word error after power-down release, typ bench (LSB) | at most 1 at tt | 1 |  |  |
 
+After that run the thirteen tap gates that clock no counter were held still (Ring layout). The conv
+bench on the extracted ring then gives 0.637 mW at tt and code 6 (`signoff sim signoff/tdc.toml conv
+--corner tt`), with an INL of 0.57 LSB and a word error of 1 LSB, and the trim bench gives code 28 and
+124.7 ps at ss and -40 C and code 4 and 123.9 ps at ff and 125 C. The other rows and corners of the
+table were not rerun after that change.
+
 The bias cell's .noise estimate of the ring jitter at 1 us is 36.7, 35.1 and 41.4 ps at tt, ss and ff
 (`benches/bias_noise.sp` at code 16, run on the schematic ring before the layout was merged, not in
 the sign-off run, which runs only the benches that rows name). The jitter row itself needs the model,
@@ -126,7 +132,9 @@ at the rails, beyond the run devices. Sources, gates and drains reach horizontal
 of the keeper lines, the run gates and the starving gates run along the whole line, and the other nets
 of a stage join on its seven vertical met2 tracks. The reset and tap-enable lanes reach their met3 rows
 through short stubs. A gate that a stage ties to a rail (the reset device that the stage does not use,
-and the pMOS keeper of stage 1) is tied to its own source in li.
+the pMOS keeper of stage 1, and the tap gate's nMOS enable in every stage but 0 and 1) is tied to its
+own source in li. Only the taps of stages 0 and 1 clock a counter, so the other thirteen hold their
+tap nets still and keep their input devices only as node load.
 
 The fifteen stages stand in one line at a pitch of 3.9 um in the order 0, 14, 1, 13, 2, 12, ... 7,
 with the returning stages 8 to 14 mirrored, so every node runs on met4 from its stage over one
