@@ -218,16 +218,18 @@ Power above the row with the drawn ring
    Total                                                          771 uW      637 uW
    ============================================================  ==========  ==========
 
-   Every tap gate switched in every period, although only the taps of stages 0 and 1 clock a
-   counter, and the thirteen others drew about 134 uW. In those stages the nand's nMOS enable is now
-   tied to VSS in li, so tapb stays high and the tap output low, while the tap's input devices still
-   load the node as in the two live taps. The ring then runs 1.3 % faster at the same code (126.1
-   against 124.5 ps at code 6 in the split run), because the held taps' nets no longer swing against
-   the node. The conv bench at tt then gives 0.637 mW at code 6 (extracted ring, other blocks
-   schematic), with the INL at 0.57 LSB and a word error of 1 LSB. The INL was 0.16 LSB before,
-   and it rose because the 20 ns word now lies one LSB above its 155 crossings, within the word
-   error; the crossings alone lie 0.2 LSB off their line. The counters are now the largest item after
-   the ring stages.
+   Every tap gate switched in every period, although only the taps of stages 0 and 1 clock a counter,
+   and the thirteen others drew about 134 uW. In those stages the nand's nMOS enable is now tied to VSS
+   in li, so tapb stays high and the tap output low, while the tap's input devices still load the node
+   as in the two live taps. The ring then runs 1.3 % faster at the same code (126.1 against 124.5 ps at
+   code 6 in the split run), because the held taps' nets no longer swing against the node. Stages 0 and
+   1, whose nodes carry the live taps, now take 0.8 and 1.3 % longer than the mean stage delay, against
+   0.0 and 0.1 % before (180 ns conversion of the conv bench at tt), which adds about 0.01 LSB to the
+   fine-phase DNL. The conv bench at tt then gives 0.637 mW at code 6 (extracted ring, other blocks
+   schematic), with the INL at 0.57 LSB and a word error of 1 LSB. The INL was 0.16 LSB before, and it
+   rose because the 20 ns word now lies one LSB above its 155 crossings, within the word error. The
+   crossings alone lie 0.2 LSB off their line. The counters are now the largest item after the ring
+   stages.
 
 Sampler
 -------
