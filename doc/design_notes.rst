@@ -228,8 +228,12 @@ Power above the row with the drawn ring
    fine-phase DNL. The conv bench at tt then gives 0.637 mW at code 6 (extracted ring, other blocks
    schematic), with the INL at 0.57 LSB and a word error of 1 LSB. The INL was 0.16 LSB before, and it
    rose because the 20 ns word now lies one LSB above its 155 crossings, within the word error. The
-   crossings alone lie 0.2 LSB off their line. The counters are now the largest item after the ring
-   stages.
+   crossings alone lie 0.2 LSB off their line. The DNL bench at tt reads 0.220 LSB against 0.151 LSB
+   for the previous layout in the same bench (ring alone 0.068 and 0.069 LSB). The difference is one
+   step of the bench's bisection, which brackets each sampler's effective crossing within about 10 ps:
+   the high crossings' bracket moved from 35 to 45 ps to 25 to 36 ps after the clock, and the low
+   crossings' stayed near 45 to 55 ps, so the two kinds now read 19 ps apart against 10 ps. The
+   counters are now the largest item after the ring stages.
 
 Sampler
 -------

@@ -68,8 +68,9 @@ sign-off either. Both planted faults were caught.
 After that run the thirteen tap gates that clock no counter were held still (Ring layout). The conv
 bench on the extracted ring then gives 0.637 mW at tt and code 6 (`signoff sim signoff/tdc.toml conv
 --corner tt`), with an INL of 0.57 LSB and a word error of 1 LSB, and the trim bench gives code 28 and
-124.7 ps at ss and -40 C and code 4 and 123.9 ps at ff and 125 C. The other rows and corners of the
-table were not rerun after that change.
+124.7 ps at ss and -40 C and code 4 and 123.9 ps at ff and 125 C. The DNL bench at tt reads 0.220 LSB,
+one step of its bisection above the 0.151 LSB that it reads on the previous layout. The other rows
+and corners of the table were not rerun after that change.
 
 The bias cell's .noise estimate of the ring jitter at 1 us is 36.7, 35.1 and 41.4 ps at tt, ss and ff
 (`benches/bias_noise.sp` at code 16, run on the schematic ring before the layout was merged, not in
