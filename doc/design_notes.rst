@@ -418,7 +418,7 @@ Extracted ring out of the trim range at ss
    (Ring layout, Power above the row with the drawn ring) the ring runs 1.3 % faster, and the trim
    bench gives code 28 with 124.7 ps at ss and -40 C and code 4 with 123.9 ps at ff and 125 C, so
    every code lies in the range with no change of the DAC (at tt it gives codes 8, 6 and 4 with
-   125.4, 124.5 and 124.9 ps at -40, 27 and 125 C). Both ends sit on the range's limits. The
+   125.4, 124.5 and 124.9 ps at -40, 27 and 125 C, and at ss and 125 C code 19 with 124.6 ps). Both ends sit on the range's limits. The
    largest steps, at the fast end, are 2.8 and 2.6 % in frequency (codes 2 to 4 at ff and 125 C,
    from the search's runs of that trim bench).
 
