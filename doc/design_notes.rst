@@ -405,8 +405,9 @@ Low-voltage cascode mirror in triode at ff
    devices. The pbias buffer still shows 1.5, 1.9 and 2.4 mV of static error at tt, ss and ff in the
    stability bench, and the pbias line is 1.3 to 2.8 mV off at the release bench's hand-over,
    above the 0.5 mV budget, while the nbias buffer shows 0.49 to 0.61 mV in the stability bench.
-   The error is the mirror's diode node, 0.3 to 0.4 V below the output, over a loop gain of 36 to 46 dB. An lvt mirror at the
-   ring diode's density would remove it, but its cascode falls into triode at ff.
+   The error is the mirror's diode node, 0.3 to 0.4 V below the output, over a loop gain of 36 to
+   46 dB. An lvt mirror at the ring diode's density would remove it, but its cascode falls into
+   triode at ff.
 
 Loop gain read across the filter resistor
    With the loop opened at the buffer's feedback input, the loop gain came out negative at low
