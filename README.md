@@ -37,45 +37,39 @@ change of the trim code. The macro uses the kit's 1.8 V MOS devices only.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of the commit "Benches hold CLR low 2 ns
-before START" (`signoff run signoff/tdc.toml` and `signoff run signoff/ring.toml`), with the ring drawn
-and extracted (capacitance only) and every other block simulated from its schematic. The commits after
-it change only documents and `signoff/pending`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
-passives high) and ff (1.98 V, 125 C, passives low), and the LSB row also runs at the other end of the
-temperature range on each corner. Rows that are not met, and the model, logic and flow rows that are
-not built yet, are listed in `signoff/pending`. That run ended in SIGNOFF FAIL for `signoff/tdc.toml`,
-because power and the DNL mismatch samples were not yet in `signoff/pending`, and in SIGNOFF OPEN for
-`signoff/ring.toml`. With the list as it stands the same figures give SIGNOFF OPEN, which is not a
-sign-off either. Both planted faults were caught.
+Every figure below comes from the `.ci/run` on a clean clone of the commit "Merge branch 'power'"
+(`signoff run signoff/tdc.toml` and `signoff run signoff/ring.toml`), with the ring drawn and
+extracted (capacitance only) and every other block simulated from its schematic. The commits after it
+change only documents and `signoff/pending`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
+passives high) and ff (1.98 V, 125 C, passives low), and the LSB row also runs at the other end of
+the temperature range on each corner. Rows that are not met, and the model, logic and flow rows that
+are not built yet, are listed in `signoff/pending`. That run ended in SIGNOFF FAIL for
+`signoff/tdc.toml` only because `signoff/pending` still listed the DNL mismatch row, which all 20
+samples met, and the row was then removed. SIGNOFF OPEN, which the list as it stands gives, is not a
+sign-off either.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| LSB after trim at -40 C and 125 C (ps) | 120 to 130 | 124.49, 124.10 | 125.08, 124.99 | 124.00, 126.38 |
-| Trim code at -40 C and 125 C | reported | 9, 5 | 29, 20 | 7, 4 |
-| LSB at code 16 at the corner (ps) | reported | 107.49 | 138.12 | 99.72 |
-| 57.3 ns result off the 20 to 180 ns line (LSB) | at most 1.5 | 0.164 | 0.167 | 0.136 |
-| Gain error of that line (%) | reported | -0.86 | -0.08 | -1.09 |
-| Offset of that line (LSB) | reported | -4.63 | -6.88 | -4.25 |
-| Fine-phase DNL (LSB) | at most 0.5 | 0.151 | 0.317 | 0.110 |
-| Fine-phase DNL over the mismatch samples (LSB) | at most 0.5 | 0.23 to 0.47 in 12 of 20 samples, no figure in 8 (not met) |  |  |
-| Active power (mW) | at most 0.7 at tt | 0.771 (not met) | 0.638 | 1.097 |
-| Power-down current (uA) | at most 5 at ff |  |  | 1.917 |
-| Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 114.4, 98.7 | 105.8, 97.8 | 100.1, 95.3 |
-| Release to 1 % of final frequency (ns) | at most 200 | not within 298 (not met) | not within 299 (not met) | not within 298 (not met) |
-| Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 1 | 1 |
-| Word error after power-down release, typ bench (LSB) | at most 1 at tt | 1 |  |  |
+| LSB after trim at -40 C and 125 C (ps) | 120 to 130 | 125.37, 124.90 | 124.68, 124.57 | 125.14, 124.07 |
+| Trim code at -40 C and 125 C | reported | 8, 4 | 28, 19 | 6, 4 |
+| LSB at code 16 at the corner (ps) | reported | 106.22 | 136.89 | 98.13 |
+| 57.3 ns result off the 20 to 180 ns line (LSB) | at most 1.5 | 0.566 | 0.099 | 0.498 |
+| Fine-phase DNL (LSB) | at most 0.5 | 0.196 | 0.227 | 0.122 |
+| Fine-phase DNL over 20 mismatch samples at tt (LSB) | at most 0.5 | 0.209 to 0.421 |  |  |
+| Active power (mW) | at most 0.7 at tt | 0.637 | 0.520 | 0.931 |
+| Power-down current (uA) | at most 5 at ff |  |  | 1.70 |
+| Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 114.4, 110.3 | 110.3, 105.7 | 103.4, 100.1 |
+| Release to 1 % of final frequency (ns) | at most 200 | 157.8 | 172.0 | 147.5 |
+| Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 0 | 1 |
+| Word error after power-down release, typ bench (LSB) | at most 1 at tt | 0 |  |  |
 
-After that run the thirteen tap gates that clock no counter were held still (Ring layout). The conv
-bench on the extracted ring then gives 0.637 mW at tt and code 6 (`signoff sim signoff/tdc.toml conv
---corner tt`), with an INL of 0.57 LSB and a word error of 1 LSB, and the trim bench gives code 28 and
-124.7 ps at ss and -40 C and code 4 and 123.9 ps at ff and 125 C. The DNL bench at tt reads 0.220 LSB,
-one step of its bisection above the 0.151 LSB that it reads on the previous layout. The other rows
-and corners of the table were not rerun after that change.
-
-The bias cell's .noise estimate of the ring jitter at 1 us is 36.7, 35.1 and 41.4 ps at tt, ss and ff
-(`benches/bias_noise.sp` at code 16, run on the schematic ring before the layout was merged, not in
-the sign-off run, which runs only the benches that rows name). The jitter row itself needs the model,
-which is not built yet.
+The ring alone, loaded by schematic samplers at a bench current of 10.3 uA, gives a DNL of 0.071,
+0.182 and 0.031 LSB at tt, ss and ff (`signoff/ring.toml`, ring_dnl bench). That row stays open
+because the samplers have no layout yet. The bias cell's .noise estimate of the ring jitter at 1 us is
+28.0, 23.7 and 32.8 ps at tt, ss and ff (`benches/bias_noise.sp` at code 16 on the extracted ring, run
+by `signoff sim`, not by the sign-off run, which runs only the benches that rows name). The jitter row
+itself needs the model, which is not built yet. The crossings of supply, temperature and passives
+with the process corners are tabled in `doc/crossings.rst`.
 
 ## Ports
 
