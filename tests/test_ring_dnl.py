@@ -107,3 +107,11 @@ def test_the_post_script_fails_without_signoff_or_waves(tmp_path, capsys):
     assert ring_dnl.main({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)}) == 1
     assert "not written" in capsys.readouterr().err
 
+
+
+def test_report_prints_figures_and_refuses_a_nan(capsys):
+    from bulwark.benches import report
+    assert report({"dnl_lsb": 0.25, "lsb_ps": 125.0}, "ring_dnl") == 0
+    assert capsys.readouterr().out == "dnl_lsb = 0.25\nlsb_ps = 125\n"
+    assert report({"dnl_lsb": float("nan")}, "ring_dnl") == 1
+    assert "ring_dnl: dnl_lsb is not a number" in capsys.readouterr().err

@@ -1,12 +1,12 @@
 """Fine-phase DNL of the drawn ring alone, from the waveforms that benches/ring_dnl.sp writes:
 the last period's 30 crossings of adjacent node pairs, at least 20 ns after START."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 from bulwark import decode, measure
+from bulwark.benches import report
 from bulwark.benches.dnl import STAGES, ring_crossings
 from bulwark.spice import SimulationError, read
 
@@ -39,12 +39,7 @@ def main(environment=os.environ):
     except (SimulationError, measure.MeasureError) as error:
         print(f"ring_dnl: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        if not math.isfinite(value):
-            print(f"ring_dnl: {name} is not a number: {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(found, "ring_dnl")
 
 
 if __name__ == "__main__":
