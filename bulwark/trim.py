@@ -8,6 +8,8 @@ BITS = 5
 TARGET = 266.7
 THRESHOLD = 267
 WINDOW = 1e-6
+# frequency ratio of adjacent codes near the target at tt, for the guesses of bracket() only
+STEP_RATIO = 1.016
 
 
 class TrimError(ValueError):
@@ -46,6 +48,49 @@ def search(count):
         if abs(_checked(count(code + 1), f"count at code {code + 1}") - TARGET) < abs(_checked(count(code), f"count at code {code}") - TARGET):
             code += 1
     return code, code in (0, CODES - 1), visited
+
+
+def bracket(count, first=16):
+    """Return (code, saturated, visited) for count(code), with the code that search() reaches on
+    any table whose count does not fall as the code rises, from fewer counts.
+
+    The codes on either side of the threshold decide every step of search() on such a table, so
+    each count goes to the code that the counts so far put next to the threshold. Every code
+    counted lies between the nearest codes known on either side, so the pair closes in at most
+    32 counts; on a table with a fall it can close on another pair than search() would.
+    """
+    counts, visited = {}, []
+
+    def at(code):
+        if code not in counts:
+            visited.append(code)
+            counts[code] = _checked(count(code), f"count at code {code}")
+        return counts[code]
+
+    code = first
+    while True:
+        at(code)
+        below = max((other for other, value in counts.items() if value < THRESHOLD), default=-1)
+        above = min((other for other, value in counts.items() if value >= THRESHOLD), default=CODES)
+        if below == CODES - 1 or above == below + 1 or above <= 1:
+            code = max(below, 0)
+            break
+        code = min(max(math.floor(_crossing(counts, below, above)), below + 1), above - 1)
+
+    if code < CODES - 1 and abs(at(code + 1) - TARGET) < abs(at(code) - TARGET):
+        code += 1
+    return code, code in (0, CODES - 1), visited
+
+
+def _crossing(counts, below, above):
+    """Code at which the count would reach the threshold: between the nearest counts on either
+    side, or from the nearest one and STEP_RATIO."""
+    if below >= 0 and above < CODES:
+        return below + (above - below) * (THRESHOLD - counts[below]) / (counts[above] - counts[below])
+    nearest = below if below >= 0 else above
+    if counts[nearest] == 0:
+        return CODES - 1
+    return nearest + math.log(THRESHOLD / counts[nearest]) / math.log(STEP_RATIO)
 
 
 def search_table(frequencies):

@@ -378,6 +378,27 @@ Operating point printed no line voltage
    vector for the bias lines, because the save list carries over between analyses. The session now
    clears the save list before every analysis.
 
+CI over its budget
+   The last whole CI run took 56 minutes and about 351 bench core-minutes on 8 cores, against 30
+   minutes and 180. Each of the 39 runs of the trim, conv, typ, dnl and release benches began with
+   the six steps of the search, about 100 ns of the macro. The benches now find the search's code
+   from the two codes around the threshold (``trim.bracket``): code 16, the code that a step of
+   1.6 % a code predicts from it, then its neighbour. At tt the trim bench ran three codes at each
+   temperature instead of five or six and read the same codes and LSBs as before (8, 6 and 4;
+   125.37, 124.49 and 124.90 ps at -40, 27 and 125 C, ``signoff sim signoff/tdc.toml trim --corner
+   tt``, extracted ring) in 25 % less CPU time. The LSB window is two periods instead of four, typ
+   waits 5 ns instead of 20 before PD falls and between conversions, and release runs 270 ns instead
+   of 300.
+
+   The floor is the simulator. The macro has 2,590 BSIM4 devices and 14,011 equations, and an
+   iteration takes about 8.6 ms, nearly all of it in device evaluation, with four iterations a step
+   of 20 ps. A bench therefore costs 1.5 to 2.3 s for every simulated ns. Faster settings were tried
+   on code 16 at tt over 61 ns from the operating point, against 314.52 MHz with a 10 ps maximum
+   step. The 20 ps step reads 0.17 % low, 30 ps 0.45 % low, error control with trtol of 0.5 to 2 and
+   steps up to 50 or 100 ps 0.5 to 1.2 % low, and device bypass saved 15 % of the time but moved the
+   frequency by 0.15 %. None of them was taken, because the trim steps are under 3 % and the LSB row
+   allows 4 %.
+
 Netlists
 --------
 

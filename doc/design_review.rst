@@ -46,7 +46,9 @@ First review
    * - 4
      - CI time, with searches repeated in every DNL sample.
      - serious
-     - The quick table (DAC operating points and the ring at two bench currents) serves dnl and release.
+     - Every bench searches on its own deck, so a mismatch sample is trimmed on its own devices. The
+       benches find the search's code from the pair of codes around the threshold, three runs where
+       the guess from code 16 holds instead of six.
      - CI wall time and bench times, recorded with each change.
    * - 5
      - Active power closes only with a bias mirror ratio of at least 3.

@@ -1,6 +1,8 @@
+import random
+
 import pytest
 
-from bulwark.trim import CODES, TARGET, TrimError, search, search_table
+from bulwark.trim import CODES, TARGET, TrimError, bracket, search, search_table
 
 
 def table(frequency_of_code):
@@ -67,3 +69,55 @@ def test_a_count_that_is_not_a_number_is_refused():
         search(lambda code: None)
     with pytest.raises(TrimError):
         search_table(None)
+
+
+def geometric(code_at_target, ratio):
+    return table(lambda code: TARGET * 1e6 * ratio ** (code - code_at_target))
+
+
+def counting(frequencies):
+    calls = []
+
+    def count(code):
+        calls.append(code)
+        return frequencies[code] * 1e-6
+    return count, calls
+
+
+@pytest.mark.parametrize("target_code", [0.2, 3.4, 6.6, 12.5, 19.1, 27.8, 30.9])
+@pytest.mark.parametrize("ratio", [1.010, 1.016, 1.025])
+def test_bracket_lands_where_the_search_does(target_code, ratio):
+    frequencies = geometric(target_code, ratio)
+    count, calls = counting(frequencies)
+    found = bracket(count)
+    assert found[:2] == search_table(frequencies)[:2]
+    assert found[2] == calls and len(set(calls)) == len(calls)
+
+
+def test_bracket_takes_three_counts_from_a_good_guess():
+    # tt: code 16 about 17 % fast, the code at the target near 6
+    count, calls = counting(geometric(6.3, 1.016))
+    code, saturated, _ = bracket(count)
+    assert (code, saturated) == (6, False)
+    assert calls == [16, 6, 7]
+
+
+def test_bracket_agrees_on_random_rising_tables():
+    generator = random.Random(7)
+    for _ in range(400):
+        steps = [generator.uniform(0, 8e6) for _ in range(CODES)]
+        start = generator.uniform(150e6, 300e6)
+        frequencies = [start + sum(steps[:code]) for code in range(CODES)]
+        count, calls = counting(frequencies)
+        found = bracket(count, first=generator.randrange(CODES))
+        assert found[:2] == search_table(frequencies)[:2]
+        assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), -1.0, "270"])
+def test_bracket_refuses_a_bad_count_with_its_code(bad):
+    with pytest.raises(TrimError, match="code 16"):
+        bracket(lambda code: bad)
+    # 300 at code 16 sends the second count to code 8
+    with pytest.raises(TrimError, match="code 8"):
+        bracket(lambda code: 300 if code == 16 else bad)

@@ -10,7 +10,8 @@ from bulwark.spice import Session, Setting, SimulationError, code_events, macro_
 CLOCK = 1 / 32e6
 SETTLE_CLOCKS = 7
 RELEASE = 5e-9
-RUN = 300e-9
+# the tail's eight periods start about 20 ns after the hand-over at 224 ns
+RUN = 270e-9
 TAIL_PERIODS = 8
 # the macro's nets of the filtered lines and their diodes
 LINES = {"ng": "ng", "nb": "ib", "pg": "pg", "pb": "pb"}

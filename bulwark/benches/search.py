@@ -7,8 +7,9 @@ START = 2.5e-9
 SEARCH_SKIP = 1e-9
 SEARCH_PERIODS = 2
 LSB_SKIP = 40e-9
-LSB_PERIODS = 4
+LSB_PERIODS = 2
 LONGEST_PERIOD = 5e-9
+FASTER_MARGIN = 1.15
 CLEAR_TO_START = 2e-9
 
 
@@ -23,11 +24,21 @@ def run_events(code, start=START):
 
 
 def frequency(session, label, code, skip, periods, known=None):
-    """The ring's mean frequency over periods of N0, from skip after START. A code runs at least
-    as fast as any lower code in known (code to frequency), which bounds the run's length."""
-    slower = [known[other] for other in (known or {}) if other <= code]
-    bounds = [min(LONGEST_PERIOD, 1.05 / max(slower))] if slower else []
-    # one longer run when the bound from a lower code was too short
+    """The ring's mean frequency over periods of N0, from skip after START. The nearest code in
+    known (code to frequency) bounds the run's length: a code runs at least as fast as any lower
+    code, and a higher code's frequency over STEP_RATIO a code, with a margin, bounds the rest."""
+    known = known or {}
+    slower = [known[other] for other in known if other <= code]
+    faster = [(other - code, known[other]) for other in known if other > code]
+    if slower:
+        bounds = [min(LONGEST_PERIOD, 1.05 / max(slower))]
+    elif faster:
+        gap, nearest = min(faster)
+        bounds = [min(LONGEST_PERIOD, FASTER_MARGIN * trim.STEP_RATIO ** gap / nearest)]
+    else:
+        bounds = []
+
+    # one longer run when the bound was too short
     for longest in bounds + [LONGEST_PERIOD]:
         stop = START + skip + (periods + 1) * longest
         time, values = session.transient(label, run_events(code), stop, ["v(n0)"])
@@ -39,17 +50,16 @@ def frequency(session, label, code, skip, periods, known=None):
 
 
 def search(session):
-    """The wake-up logic's search; returns the code, whether it saturated, and the frequency
-    that the search read at every code it visited."""
+    """The trim code from the bracketing pair of codes, which is the wake-up logic's code on a
+    table that rises with the code; returns the code, whether it saturated, and the frequency at
+    every code run."""
     frequencies = {}
 
-    # the sixth step asks again for codes that the first five ran
     def count(code):
-        if code not in frequencies:
-            frequencies[code] = frequency(session, f"search{code:02d}", code, SEARCH_SKIP, SEARCH_PERIODS, frequencies)
+        frequencies[code] = frequency(session, f"search{code:02d}", code, SEARCH_SKIP, SEARCH_PERIODS, frequencies)
         return frequencies[code] * trim.WINDOW
 
-    code, saturated, _ = trim.search(count)
+    code, saturated, _ = trim.bracket(count)
     return code, saturated, frequencies
 
 

@@ -6,8 +6,9 @@ from bulwark.spice import Session, Setting, code_events, macro_deck
 
 CLOCK = 1 / 32e6
 SETTLE_CLOCKS = 7
-RELEASE = 20e-9
-GAP = 20e-9
+RELEASE = 5e-9
+# CLR high between conversions, several times what the counters need at tt
+GAP = 5e-9
 
 
 def figures():

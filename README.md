@@ -114,7 +114,11 @@ a wrong width or a value that is not an integer bit raises `DecodeError` naming 
 
 The trim code comes from a successive-approximation search (`bulwark/trim.py`, the same steps as the
 wake-up logic). Five steps from the top bit keep a trial bit while the ring counts fewer than 267
-periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266.7.
+periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266.7. On a table whose
+count rises with the code, only the two codes on either side of 267 decide those steps, so the benches
+count code 16 and then the codes that the counts so far place next to the threshold, until that pair
+is known (`trim.bracket`). That takes three runs where the first guess is right instead of six, and
+the unit tests hold it to the search's code over 400 random rising tables.
 
 ## Ring layout
 
@@ -176,7 +180,7 @@ from the same devices. Every output is read as a bit only below 0.2 or above 0.8
 
 | Bench | What it measures |
 |---|---|
-| trim | the search, then the LSB at the searched code: the mean period of N0 over 4 periods from 40 ns after START, divided by 30; the search's own value beside it |
+| trim | the search, then the LSB at the searched code: the mean period of N0 over 2 periods from 40 ns after START, divided by 30; the search's own value beside it |
 | conv | 20, 57.3 and 180 ns conversions from the same history, read on DONE against the ring crossings up to the samplers' clock; linearity, gain, offset, power over the 180 ns conversion; a counter run of 1025 periods and a 1 us hold |
 | typ | release from power-down with SETTLE as the wake-up logic drives it, then the three conversions |
 | dnl | the last period's 30 crossings of the running ring, each moved by its sampler's effective crossing time for its kind, found by bisection with ramps at the ring's own slopes |
