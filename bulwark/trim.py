@@ -83,14 +83,20 @@ def bracket(count, first=16):
 
 
 def _crossing(counts, below, above):
-    """Code at which the count would reach the threshold: between the nearest counts on either
-    side, or from the nearest one and STEP_RATIO."""
-    if below >= 0 and above < CODES:
-        return below + (above - below) * (THRESHOLD - counts[below]) / (counts[above] - counts[below])
-    nearest = below if below >= 0 else above
-    if counts[nearest] == 0:
+    """Code at which the count would reach the threshold, taking the count as growing by a fixed
+    ratio a code: between the nearest counts on either side, else through the two counts nearest
+    the threshold on one side, or from a single count and STEP_RATIO."""
+    if below >= 0 and above < CODES and counts[below] > 0:
+        low, high = math.log(counts[below]), math.log(counts[above])
+        return below + (above - below) * (math.log(THRESHOLD) - low) / (high - low)
+    side = sorted(counts, reverse=below >= 0)[:2]
+    if any(counts[code] <= 0 for code in side):
         return CODES - 1
-    return nearest + math.log(THRESHOLD / counts[nearest]) / math.log(STEP_RATIO)
+    if len(side) == 2 and counts[side[0]] != counts[side[1]]:
+        slope = (math.log(counts[side[0]]) - math.log(counts[side[1]])) / (side[0] - side[1])
+        if slope > 0:
+            return side[0] + math.log(THRESHOLD / counts[side[0]]) / slope
+    return side[0] + math.log(THRESHOLD / counts[side[0]]) / math.log(STEP_RATIO)
 
 
 def search_table(frequencies):

@@ -382,11 +382,13 @@ CI over its budget
    The last whole CI run took 56 minutes and about 351 bench core-minutes on 8 cores, against 30
    minutes and 180. Each of the 39 runs of the trim, conv, typ, dnl and release benches began with
    the six steps of the search, about 100 ns of the macro. The benches now find the search's code
-   from the two codes around the threshold (``trim.bracket``): code 16, the code that a step of
-   1.6 % a code predicts from it, then its neighbour. At tt the trim bench ran three codes at each
-   temperature instead of five or six and read the same codes and LSBs as before (8, 6 and 4;
-   125.37, 124.49 and 124.90 ps at -40, 27 and 125 C, ``signoff sim signoff/tdc.toml trim --corner
-   tt``, extracted ring) in 25 % less CPU time. The LSB window is two periods instead of four, typ
+   from the two codes around the threshold (``trim.bracket``): code 16, then the codes that the
+   counts so far place next to the threshold, with a step of 1.6 % a code until two counts give the
+   slope. At tt the trim bench ran three codes at each temperature instead of five or six and read
+   the same codes and LSBs as before (8, 6 and 4; 125.37, 124.49 and 124.90 ps at -40, 27 and 125 C,
+   ``signoff sim signoff/tdc.toml trim --corner tt``, extracted ring) in 25 % less CPU time. At ss and
+   ff, where a code moves the frequency by about 0.8 and 2.5 %, it ran four or five codes and read
+   the same codes as the last CI run (28 and 19 at ss, 6 and 4 at ff, at -40 and 125 C). The LSB window is two periods instead of four, typ
    waits 5 ns instead of 20 before PD falls and between conversions, and release runs 270 ns instead
    of 300.
 

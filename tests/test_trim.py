@@ -102,6 +102,14 @@ def test_bracket_takes_three_counts_from_a_good_guess():
     assert calls == [16, 6, 7]
 
 
+@pytest.mark.parametrize("ratio", [1.006, 1.025, 1.035])
+def test_bracket_needs_four_counts_at_most_at_steps_off_its_guess(ratio):
+    for tenths in range(1, 300, 7):
+        count, calls = counting(geometric(tenths / 10, ratio))
+        bracket(count)
+        assert len(calls) <= 4, (tenths, calls)
+
+
 def test_bracket_agrees_on_random_rising_tables():
     generator = random.Random(7)
     for _ in range(400):
