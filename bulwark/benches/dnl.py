@@ -18,10 +18,18 @@ CYCLE = 5.2e-9
 CLEAR_END, RETURN, START_AT, STOP_AT, RELEASE_AT, READ_AT = 1.0e-9, 1.1e-9, 2.6e-9, 3.0e-9, 4.7e-9, 5.1e-9
 RETURN_EDGE = 0.1e-9
 
+# The clock that sets each latch's last decision comes from CLR, which raises SCK 0.9 ns (tt) to
+# 1.3 ns (ss) after its edge. The clear before it is as long as a cycle's, because 0.5 ns left
+# the stop latch set at ss, and SCK falls 1.3 to 2 ns after that clear ends.
+HOLD = 2.8e-9
+
 # samplers turn 25 to 65 ps after the clock at the corners, and mismatch moves them by up to about
 # 30 ps; six steps halve the window to 2.5 ps, since a 6 ps bracket moved the DNL by 0.05 LSB
 WINDOW = (-40e-12, 120e-12)
 BISECTIONS = 6
+BRACKET = 2.5e-12
+# a test that lands off its bracket's middle narrows it less, so a few more steps may follow
+MOST_STEPS = 9
 
 
 def ramp_body():
@@ -70,59 +78,63 @@ class Ramps:
 
     def __init__(self, vdd, clock_delay, shapes):
         self.vdd, self.clock_delay, self.shapes = vdd, clock_delay, shapes
-        self.cycles = 0
+        self.time = 0.0
         self.clocks = []
+        self.holds = []
         self.inputs = {(side, k): [(0.0, 0.0)] for side in ("inp", "inn") for k in range(STAGES)}
         self.events = {"clr": [(0, 1)], "start": [(0, 0)], "stop": [(0, 0)]}
 
-    def _clock(self):
-        begin = self.cycles * CYCLE
-        self.cycles += 1
+    def _clock(self, delay):
+        begin = self.time
+        self.time += CYCLE
         self.events["clr"] += [(begin, 1), (begin + CLEAR_END, 0)]
         self.events["start"] += [(begin + START_AT, 1), (begin + RELEASE_AT, 0)]
         self.events["stop"] += [(begin + STOP_AT, 1), (begin + RELEASE_AT, 0)]
-        self.clocks.append(begin + STOP_AT + self.clock_delay)
+        self.clocks.append(begin + STOP_AT + (self.clock_delay if delay is None else delay))
         return begin
 
-    def cycle(self, tests):
+    def cycle(self, tests, delay=None):
         """One clock of the samplers; tests[k] is (kind, offset) for sampler k, the crossing's time
-        after the clock's midpoint. Returns the time at which PH is read."""
-        begin = self._clock()
+        after the clock's midpoint, and delay, if given, the STOP to clock delay that this cycle
+        is planned on. Returns the time at which PH is read."""
+        begin = self._clock(delay)
         for k in range(STAGES):
             if k not in tests:
-                self._ramp(("inp", k), begin, [])
-                self._ramp(("inn", k), begin, [])
+                self._ramp(("inp", k), begin + RETURN, [])
+                self._ramp(("inn", k), begin + RETURN, [])
                 continue
             kind, offset = tests[k]
             level, rising, falling = self.shapes[(k, kind)]
             crossing = self.clocks[-1] + offset
             up = [(crossing - level / rising, 0.0), (crossing + (self.vdd - level) / rising, self.vdd)]
             down = [(crossing - (self.vdd - level) / falling, self.vdd), (crossing + level / falling, 0.0)]
-            self._ramp(("inp", k), begin, up if kind == "high" else down)
-            self._ramp(("inn", k), begin, down if kind == "high" else up)
+            self._ramp(("inp", k), begin + RETURN, up if kind == "high" else down)
+            self._ramp(("inn", k), begin + RETURN, down if kind == "high" else up)
         return begin + READ_AT
 
     def held(self, kind, after):
-        """One clock with every sampler's inputs already at the levels that a crossing of the kind
-        leaves (after) or has not reached yet. It sets each latch's last decision with edges at
-        shared instants, since every ramp corner of its own costs the run a burst of short steps."""
-        begin = self._clock()
+        """Every sampler's inputs at the levels that a crossing of the kind leaves (after) or has
+        not reached yet, for the clock that the next cycle's CLR gives. A clear first lets SCK
+        fall, and SCK, which is high whenever CLR is, rises again with the next cycle's CLR."""
+        begin = self.time
+        self.time += HOLD
+        self.events["clr"] += [(begin, 1), (begin + CLEAR_END, 0)]
+        self.holds.append(self.time)
         high = (kind == "high") == after
         for k in range(STAGES):
-            self._ramp(("inp", k), begin, [], self.vdd if high else 0.0)
-            self._ramp(("inn", k), begin, [], 0.0 if high else self.vdd)
-        return begin + READ_AT
+            self._ramp(("inp", k), begin + RETURN, [], self.vdd if high else 0.0)
+            self._ramp(("inn", k), begin + RETURN, [], 0.0 if high else self.vdd)
 
-    def _ramp(self, key, begin, points, level=0.0):
+    def _ramp(self, key, turn, points, level=0.0):
         last = self.inputs[key][-1][1]
         first = points[0][1] if points else level
-        self.inputs[key] += [(begin + RETURN, last), (begin + RETURN + RETURN_EDGE, first)] + points
+        self.inputs[key] += [(turn, last), (turn + RETURN_EDGE, first)] + points
 
     def sources(self):
         return {key: " ".join(f"{time:.9g} {value:.6g}" for time, value in points) for key, points in self.inputs.items()}
 
     def stop(self):
-        return self.cycles * CYCLE
+        return self.time
 
 
 def run_ramps(session, code, ramps, label):
@@ -134,8 +146,13 @@ def run_ramps(session, code, ramps, label):
 
 
 def clock_errors(time, values, vdd, ramps):
-    """How much later than planned the sampler clock rose in each cycle."""
+    """How much later than planned the sampler clock rose in each cycle. Every held clock must
+    have risen after its CLR edge and before the STOP of the same cycle."""
     rises = measure.level_crossings(time, values[:, 0], vdd / 2)
+    for planned in ramps.holds:
+        near = rises[(rises > planned) & (rises < planned + STOP_AT)]
+        if len(near) != 1:
+            raise SimulationError(f"dnl: {len(near)} sampler clock edges after CLR at {planned * 1e9:.3f} ns, one expected")
     errors = []
     for planned in ramps.clocks:
         near = rises[numpy.abs(rises - planned) < 0.2e-9]
@@ -173,33 +190,51 @@ def clock_delay(session, code, vdd):
     return rises[1] - (CYCLE + STOP_AT)
 
 
+def narrow(bound, tested, crossed_there):
+    """A bracket [low, high] after a test at the tested offset; a test outside the bracket
+    moves the bound on its side no further than the other bound."""
+    low, high = bound
+    if not low <= high:
+        raise SimulationError(f"dnl: bracket from {low * 1e12:.2f} to {high * 1e12:.2f} ps runs backwards")
+    if crossed_there:
+        return [min(max(tested, low), high), high]
+    return [low, max(min(tested, high), low)]
+
+
+def open_brackets(bounds, width=BRACKET):
+    """The sampler and kind pairs whose bracket is still wider than the width."""
+    return sorted(key for key, (low, high) in bounds.items() if high - low > width * (1 + 1e-9))
+
+
 def effective_crossings(session, code, vdd, shapes):
     """Each sampler's crossing offset after the clock's midpoint at which its decision turns,
     for both kinds, by bisection over the whole window for every sampler and kind at once."""
     delay = clock_delay(session, code, vdd)
 
-    # each test follows a clock that left the decision the other way from the last step's, so
-    # the search closes from both sides
+    # Each kind's test clock is planned on its own delay, because the fifteen samplers' ramps
+    # kick the clock line, and at ss the low kind's clock came 10 to 17 ps later than a shared
+    # delay planned. Each test follows a clock that left the decision the other way from the
+    # last step's, so the search closes from both sides.
+    delays = {kind: delay for kind in KINDS}
     bounds = {(k, kind): [WINDOW[0], WINDOW[1]] for k in range(STAGES) for kind in KINDS}
-    for step in range(BISECTIONS):
+    for step in range(MOST_STEPS):
+        if step >= BISECTIONS and not open_brackets(bounds):
+            break
         ramps = Ramps(vdd, delay, shapes)
         tests = []
         for kind in KINDS:
             ramps.held(kind, after=step % 2 == 0)
             middle = {k: sum(bounds[(k, kind)]) / 2 for k in range(STAGES)}
-            tests.append((kind, middle, len(ramps.clocks), ramps.cycle({k: (kind, middle[k]) for k in range(STAGES)})))
+            tests.append((kind, middle, len(ramps.clocks), ramps.cycle({k: (kind, middle[k]) for k in range(STAGES)}, delays[kind])))
         time, values = run_ramps(session, code, ramps, f"bisection{step}")
         bits = decisions(time, values, vdd, [test[-1] for test in tests])
         errors = clock_errors(time, values, vdd, ramps)
 
-        # the crossing's offset from the clock that really came, which moves by a few ps with the
-        # inputs' kickback, and the next step planned on the clock's new delay
-        delay += float(numpy.median(errors))
+        # the crossing's offset from the clock that really came
         for (kind, middle, cycle, _), row in zip(tests, bits):
+            delays[kind] += errors[cycle]
             for k in range(STAGES):
-                bound = bounds[(k, kind)]
-                side = 0 if crossed(row[k], kind) else 1
-                bound[side] = min(max(middle[k] - errors[cycle], bound[0]), bound[1])
+                bounds[(k, kind)] = narrow(bounds[(k, kind)], middle[k] - errors[cycle], crossed(row[k], kind))
 
     with open(session.folder / "effective.txt", "w") as log:
         for (k, kind), (low, high) in sorted(bounds.items()):
@@ -210,6 +245,11 @@ def effective_crossings(session, code, vdd, shapes):
             raise SimulationError(f"dnl: sampler {k} ({kind} crossing) turns outside the window of "
                                   f"{WINDOW[0] * 1e12:.0f} to {WINDOW[1] * 1e12:.0f} ps after the clock")
         effective[(k, kind)] = (low + high) / 2
+    wide = open_brackets(bounds)
+    if wide:
+        k, kind = wide[0]
+        raise SimulationError(f"dnl: {len(wide)} brackets still wider than {BRACKET * 1e12:g} ps after {MOST_STEPS} steps, "
+                              f"sampler {k} ({kind} crossing) among them")
     return effective
 
 
