@@ -368,10 +368,44 @@ DNL figure moved with the bisection's bracket
    crossing kinds 10.2 and 16.8 ps apart, because at the nominal corner every sampler shares one
    bracket and the midpoints of two brackets can be 5 ps off together. With 2 ps brackets tt read
    0.187 LSB and 14.9 ps, and samples 1 and 2 read 0.403 and 0.277 LSB (``signoff sim
-   signoff/tdc.toml dnl --corner tt --samples 2``, extracted ring). The bench now takes six steps of
-   2.5 ps. The clock before each test, which sets the latch's last decision, holds the inputs at
+   signoff/tdc.toml dnl --corner tt --samples 2``, extracted ring). The bench now bisects to brackets
+   of 2.5 ps. The clock before each test, which sets the latch's last decision, holds the inputs at
    their rails instead of ramping them, because each ramp corner of its own costs the run a burst of
    short time steps.
+
+DNL brackets left open at ss and under mismatch
+   Both crossing kinds' test clocks were planned on one STOP to clock delay, the median over the four
+   clocks of the last step. At ss the low kind's test clock came 10 to 17 ps later than planned in
+   every step, so its tests landed below the brackets' middles, and the low kind's brackets ended
+   25 ps wide (37.3 to 62.6 ps). In mismatch samples 1 and 2 at tt, 19 and 21 of the 30 brackets
+   were wider than 2.5 ps (up to 6.3 ps), and 7 and 1 had closed to zero width on a test that landed
+   outside them. The bench then read 0.227 LSB and 4.3 ps between the kinds at ss, and 0.421 and
+   0.316 LSB in samples 1 and 2. Each kind's test clock is now planned on its own delay, and after
+   the sixth step the bisection goes on, for nine steps at most, until every bracket is 2.5 ps or
+   finer; a bracket still wider then fails the bench. The test clock still moves by up to 3.5 ps from
+   step to step, so ss took seven steps and ff nine. With this and the held clock below, ss reads
+   0.322 LSB and 16.1 ps and ff 0.121 LSB and 15.1 ps (``signoff sim signoff/tdc.toml dnl --corner
+   ss`` and ``--corner ff``, extracted ring, other blocks from their schematics).
+
+Held clock from CLR
+   To save a cycle, the clock that sets each latch's last decision before a test now comes from CLR
+   at the start of the test's own cycle, since SCK is high whenever CLR is. A clear first lets SCK
+   fall, and the held levels are applied after it. With a clear of 0.5 ns the stop latch stayed set
+   at ss and SCK never fell before the next test, so the bench stopped with no sampler clock edge
+   after CLR. The clear is now 1 ns, as in every cycle. SCK rises 0.9 ns (tt) to 1.3 ns (ss) after
+   the CLR edge and falls 1.3 to 2 ns after the clear ends, so the held part takes 2.8 ns against
+   5.2 ns for a cycle of its own.
+
+Ramp runs on a coarse grid or a longer time step
+   The ramp runs spend about 45 % of their time points in bursts of short steps at ramp corners.
+   With every corner on a 10 ps grid shared by all samplers, a test's burst fell from about 330 to
+   73 points, but at tt the kinds read 10.0 ps apart against 15.9 ps. A run of fixed tests showed
+   the measured clock about 1.6 ps later with the gridded corners, which lie within 10 ps of the
+   clock edge. A maximum step of 100 ps instead of 20 ps moved the turning points by 2 to 5 ps, and
+   differently after the two held decisions. The sampler's decision is integrated at the 20 ps
+   maximum step (steps of 12 and 20 ps through the first 130 ps after the clock edge at tt), and it
+   regenerates over about 200 ps, so where the corners and the steps fall moves an effective
+   crossing by about a picosecond. Both were dropped, and every test's waveforms stay as they were.
 
 Operating point printed no line voltage
    After a transient that saved only the ring node, an operating point in the same session printed no
