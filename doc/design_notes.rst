@@ -382,10 +382,15 @@ DNL brackets left open at ss and under mismatch
    outside them. The bench then read 0.227 LSB and 4.3 ps between the kinds at ss, and 0.421 and
    0.316 LSB in samples 1 and 2. Each kind's test clock is now planned on its own delay, and after
    the sixth step the bisection goes on, for nine steps at most, until every bracket is 2.5 ps or
-   finer; a bracket still wider then fails the bench. The test clock still moves by up to 3.5 ps from
-   step to step, so ss took seven steps and ff nine. With this and the held clock below, ss reads
-   0.322 LSB and 16.1 ps and ff 0.121 LSB and 15.1 ps (``signoff sim signoff/tdc.toml dnl --corner
-   ss`` and ``--corner ff``, extracted ring, other blocks from their schematics).
+   finer. A bracket still wider then fails the bench. The test clock still moves by up to 3.5 ps from
+   step to step with the other samplers' ramps, and the fifteen local clocks move together within
+   0.2 ps, so sampler 0's clock stands for all of them. Samples 1 and 2 took seven and eight steps,
+   ss seven and ff nine. With this and the held clock below, tt reads 0.185 LSB and 14.5 ps, samples
+   1 and 2 read 0.463 and 0.305 LSB (``signoff sim signoff/tdc.toml dnl --corner tt --samples 2``),
+   ss 0.322 LSB and 16.1 ps and ff 0.121 LSB and 15.1 ps (``--corner ss`` and ``--corner ff``), all
+   with the extracted ring and the other blocks from their schematics. The tt brackets overlap the
+   earlier ones (high kind 32.7 to 35.1 ps against 31.5 to 33.8 ps, low kind 47.6 to 49.1 ps against
+   47.5 to 49.5 ps), so the 1.4 ps change between the kinds lies within the brackets.
 
 Held clock from CLR
    To save a cycle, the clock that sets each latch's last decision before a test now comes from CLR
