@@ -381,7 +381,7 @@ DNL brackets left open at ss and under mismatch
    were wider than 2.5 ps (up to 6.3 ps), and 7 and 1 had closed to zero width on a test that landed
    outside them. The bench then read 0.227 LSB and 4.3 ps between the kinds at ss, and 0.421 and
    0.316 LSB in samples 1 and 2. Each kind's test clock is now planned on its own delay, and after
-   the sixth step the bisection goes on, for nine steps at most, until every bracket is 2.5 ps or
+   the sixth step the bisection goes on, for twelve steps at most, until every bracket is 2.5 ps or
    finer. A bracket still wider then fails the bench. The test clock still moves by up to 3.5 ps from
    step to step with the other samplers' ramps, and the fifteen local clocks move together within
    0.2 ps, so sampler 0's clock stands for all of them. Samples 1 and 2 took seven and eight steps,

@@ -29,7 +29,7 @@ WINDOW = (-40e-12, 120e-12)
 BISECTIONS = 6
 BRACKET = 2.5e-12
 # a test that lands off its bracket's middle narrows it less, so a few more steps may follow
-MOST_STEPS = 9
+MOST_STEPS = 12
 
 
 def ramp_body():
