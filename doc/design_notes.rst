@@ -549,10 +549,24 @@ Jitter of the bias chain above target, not fixed
    The bias noise bench gives 37, 35 and 41 ps at 1 us at tt, ss and ff, against 22 ps at tt and
    30 ps at every corner. The filtered plateau of the relative current PSD is 3 to 6e-13 /Hz, of
    which the resistors' noise frozen on the lines is about half, since the starving devices run at
-   gm/I of 3.6 to 6.6 /V rather than 4, and the ring's trim exponent is 0.48 to 0.73. The next attempts
-   are a lower-noise DAC unit and a larger line capacitor. Those figures come from the schematic
-   ring. With the extracted ring the bench gives 28.0, 23.7 and 32.8 ps, against 28.0, 23.6 and
-   32.6 ps before the release fix, so the fix leaves the noise as it was.
+   gm/I of 3.6 to 6.6 /V rather than 4, and the ring's trim exponent is 0.48 to 0.73. Those figures
+   come from the schematic ring. With the extracted ring the bench gives 28.0, 23.7 and 32.8 ps, against
+   28.0, 23.6 and 32.6 ps before the release fix, so the fix leaves the noise as it was, with the whole
+   figure in the Lorentzian term.
+
+   Both parts of that term, the resistor's kT/C and the chain's noise below the corner, fall as 1/C.
+   One attempt doubled each line's capacitance: 20 MOS units instead of 12, with a MIM capacitor of 19
+   by 19 um over each unit, about 83 pF, and a corner of 3.2 kHz instead of 6.6 kHz at tt. The bias
+   noise bench then gave 18.9, 15.5 and 22.6 ps (``signoff sim signoff/tdc.toml bias_noise --corner
+   tt,ss,ff``, extracted ring), inside the target. But the buffers slewed into twice the load, and the
+   release bench gave 299, 297 and 298 ns. With each buffer and its bias built as two halves in
+   parallel, T-switches twice as wide and 6 um enable pull-ups, it gave 181.2, 196.9 and 155.2 ns at
+   tt, ss and ff, against 200 ns, with the nbias line 5.0 mV short at the hand-over at ss. That change
+   was not kept: it leaves 3 ns of the release row at ss, the release bench took 25 minutes at tt
+   instead of about 12 and ran past 25 minutes at ss and ff when twelve runs shared the eight cores, the
+   bias noise bench ran past its 6 minutes, and the wider T-switches put 0.48 nA across each filter
+   resistor at ff and 125 C, against 0.5 nA. The jitter row itself comes from the model, which is not
+   built yet; the 40 ps of that row leaves room for the inverter's 13 ps beside 32.8 ps at ff.
 
 Active power above the 0.63 mW budget
    One 180 ns conversion of the whole macro at tt and code 8 draws 0.642 mW with 4 fF of wire on each
@@ -568,7 +582,9 @@ Hand-over late at tt, not fixed
    219 ns), the nbias line is still 9.8 mV short 180 ns after PD falls and 1.4 mV short at the
    hand-over, and the pbias line 0.7 mV. The DAC alone takes 78 to 92 ns to come within 1 %
    (``benches/dac.sp``), against 40 to 60 ns in the release budget. The release bench of the command
-   benches does not yet include the bias cell.
+   benches did not include the bias cell then; it does now (Pbias line driven below its diode at
+   release), and at ss the nbias line is still 2.9 mV short at the hand-over (Static error of the
+   precharge buffers).
 
 nbias buffer static error at 1.62 V and 125 C, not fixed
    In the crossing runs the nbias precharge buffer's loop gain falls to 28, 26 and 23 dB at ff, tt and
@@ -618,6 +634,48 @@ Pbias line driven below its diode at release
    NG - NB at hand-over (mV)     -0.55    -3.12    -0.49
    PG - PB at hand-over (mV)     -1.32    -2.68    -2.80
    ============================= ======== ======== ========
+
+Static error of the precharge buffers
+   The stability bench gave 1.5, 1.9 and 2.4 mV of static error at tt, ss and ff for the pbias
+   buffer and 0.49 to 0.61 mV for the nbias buffer, against the 0.5 mV of the release budget. In
+   each buffer the input side's drains sit at the mirror's diode node, while the output side's sit
+   at the line's voltage, so the two sides' cascodes carry unequal currents. In the pbias buffer the
+   diode node of the standard mirror is 0.30 to 0.35 V below the output at every corner. The
+   attempts were run on the stability bench's circuit in a block deck (operating point, schematic
+   bias cell and DAC, extracted ring), then on the stability bench.
+
+   ======= ================================================ =========================================
+   Attempt Change                                           Result
+   ======= ================================================ =========================================
+   1       each mirror as columns of four units in series,  nbias met (-0.05, -0.20 and 0.13 mV).
+           at the ring diode's density (nmos units of 30    pbias 1.0, 0.6 and 4.5 mV: at the ring's
+           by 0.42 um, lvt pmos units of 48 by 0.35 um),    density the lvt mirror needs about 0.4 V
+           so the diode node sits at the output's level;    of its own, and at ff, with 0.59 V from
+           for the pbias mirror also with its cascode gate  VDD to PB, it and its cascode fall into
+           tied to the diode node through a resistor        triode (4.1 to 4.3 mV with the resistor)
+   2       standard pbias mirror again, a resistor in the   -0.32, -0.81 and -0.41 mV: at ss the
+           input branch holding the pmos cascode's drain    diode node, 0.39 V above VSS, leaves the
+           0.30 to 0.36 V above the diode node, folding     input side's nmos cascode in triode
+           sources 1 um long for output resistance
+   3       both input-side cascodes' drains joined above    met, see below
+           the resistor, which a cascoded sink of about
+           210 uA feeds, with a matched sink on the output
+   ======= ================================================ =========================================
+
+   The nbias buffer keeps the mirror of attempt 1 and the pbias buffer the circuit of attempt 3.
+   The stability bench now gives a static error of -0.05, -0.21 and 0.13 mV for the nbias buffer
+   and -0.05, 0.08 and -0.03 mV for the pbias buffer at tt, ss and ff, loop gains of 46 to 49 dB
+   and 35 to 44 dB, and phase margins of 98.7 to 112.7 degrees (``signoff sim signoff/tdc.toml
+   stability --corner tt``, and ss and ff, extracted ring, schematic bias cell and DAC).
+
+   The release bench then gives 164.9, 187.2 and 148.7 ns at tt, ss and ff (codes 6, 28 and 4,
+   ``signoff sim signoff/tdc.toml release --corner tt``, and ss and ff), against 157.8 ns at tt
+   before. NG - NB at the hand-over is -0.06, -2.93 and -0.03 mV, and PG - PB -0.41, 0.40 and
+   -1.84 mV. At ss the pbias line's error of -2.7 mV had offset the nbias line's shortfall in the
+   ring's frequency; that shortfall follows the DAC, which is still settling at the hand-over (Hand-over
+   late at tt), so the release row keeps 13 ns at ss instead of about 29. The bias noise bench gives
+   27.9 ps at tt, as before (``signoff sim signoff/tdc.toml bias_noise --corner tt``), and took about
+   6 minutes, so its time-out is now 12 minutes instead of 6.
 
 Mirror cascodes' well forward-biased in power-down
    With the pbias buffer's mirror moved to VDD, its park device held the cascodes' drains at VDD

@@ -217,7 +217,8 @@ trim bench at the crossings of the supply and temperature ranges.
      - serious
      - SETTLE of seven clocks. The release bench starts from discharged lines, takes final from the run's
        last periods moved to the lines' DC voltages through the ring's Hz per volt, and prints NG - NB and
-       PG - PB at hand-over and at DC.
+       PG - PB at hand-over and at DC. The buffers' mirrors hold their input side's drains at the
+       output's level, which brings the static error from up to 2.4 mV to at most 0.21 mV at tt, ss and ff.
      - Row release at every corner; row stability (static error beside the margin).
    * - 28
      - Leakage into the 660 kOhm lines at ff and 125 C from clamps and the disabled buffers.

@@ -7,6 +7,14 @@ xcap VSS LINE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.
 xcap VDD LINE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate 0.3 to 0.5 V beyond the lvt threshold: strong inversion
 .ends
 
+* four units in series, as in the ring's nbias diode
+.subckt bias_ncolumn D G S B
+xunit0 D G mid0 B sky130_fd_pr__nfet_01v8 w=30 l=0.42 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ the ring's nbias unit at 60 times its width
+xunit1 mid0 G mid1 B sky130_fd_pr__nfet_01v8 w=30 l=0.42 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as above
+xunit2 mid1 G mid2 B sky130_fd_pr__nfet_01v8 w=30 l=0.42 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as above
+xunit3 mid2 G S B sky130_fd_pr__nfet_01v8 w=30 l=0.42 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as above
+.ends
+
 * folded cascode buffer for the nbias line, nmos inputs
 .subckt bias_nbuffer VDD VSS ENABLE IN FB OUT NFOLD PFOLD NCASC PCASC
 xtail_0 tail NFOLD tailsw VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 1200 uA at tt: slews 40 pF through 1 V in about 40 ns
@@ -50,10 +58,14 @@ xmcascode1_2 mirror NCASC low1 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.6
 xmcascode2_0 OUT NCASC low2 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ at the bias density, twice the mirror's length
 xmcascode2_1 OUT NCASC low2 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ part 2 of 3
 xmcascode2_2 OUT NCASC low2 VSS sky130_fd_pr__nfet_01v8 w=74.6667 l=1 ad=21.65 as=21.65 pd=149.9 ps=149.9 $ part 3 of 3
-xmirror1_0 low1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ at the bias density
-xmirror1_1 low1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ part 2 of 2
-xmirror2_0 low2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ at the bias density
-xmirror2_1 low2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ part 2 of 2
+xmirror1_0 low1 mirror VSS VSS bias_ncolumn $ four columns: the ring diode's density, so the diode node sits at the output's level
+xmirror1_1 low1 mirror VSS VSS bias_ncolumn $ part 2 of 4
+xmirror1_2 low1 mirror VSS VSS bias_ncolumn $ part 3 of 4
+xmirror1_3 low1 mirror VSS VSS bias_ncolumn $ part 4 of 4
+xmirror2_0 low2 mirror VSS VSS bias_ncolumn $ four columns: the ring diode's density, so the diode node sits at the output's level
+xmirror2_1 low2 mirror VSS VSS bias_ncolumn $ part 2 of 4
+xmirror2_2 low2 mirror VSS VSS bias_ncolumn $ part 3 of 4
+xmirror2_3 low2 mirror VSS VSS bias_ncolumn $ part 4 of 4
 * The T-switch's resistance flattens the loop gain above the line's pole, so the output
 * carries its own capacitor to roll the loop off below the buffer's parasitic poles.
 xcomp0 OUT VSS bias_ncap
@@ -73,27 +85,27 @@ xinp_0 fold1 IN tail WELL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2
 xinp_1 fold1 IN tail WELL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
 xinn_0 fold2 FB tail WELL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ as the other input
 xinn_1 fold2 FB tail WELL sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ part 2 of 2
-xsource1_0 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1440 uA, above the tail current
-xsource1_1 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 2
-xsource2_0 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1440 uA, above the tail current
-xsource2_1 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 2
-xcascode1_0 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1 um: the cascode gates, 10 pF in all, settle within 60 ns
-xcascode1_1 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 4
-xcascode1_2 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 4
-xcascode1_3 mirror NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 4
+xsource1_0 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ about 2 mA, above the tail current; 1 um for output resistance
+xsource1_1 fold1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ part 2 of 2
+xsource2_0 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ about 2 mA, above the tail current; 1 um for output resistance
+xsource2_1 fold2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ part 2 of 2
+xcascode1_0 shifted NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1 um: the cascode gates, 10 pF in all, settle within 60 ns
+xcascode1_1 shifted NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 4
+xcascode1_2 shifted NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 4
+xcascode1_3 shifted NCASC fold1 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 4
 xcascode2_0 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 1 um: the cascode gates, 10 pF in all, settle within 60 ns
 xcascode2_1 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 2 of 4
 xcascode2_2 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 3 of 4
 xcascode2_3 OUT NCASC fold2 VSS sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ part 4 of 4
-xmcascode1_0 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ at the bias density; 0.5 um keeps the cascode bias node near 7 pF
-xmcascode1_1 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
-xmcascode1_2 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
-xmcascode1_3 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
-xmcascode1_4 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
-xmcascode1_5 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
-xmcascode1_6 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
-xmcascode1_7 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
-xmcascode1_8 mirror PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
+xmcascode1_0 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ at the bias density; 0.5 um keeps the cascode bias node near 7 pF
+xmcascode1_1 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
+xmcascode1_2 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
+xmcascode1_3 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 4 of 9
+xmcascode1_4 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 5 of 9
+xmcascode1_5 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 6 of 9
+xmcascode1_6 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
+xmcascode1_7 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
+xmcascode1_8 shifted PMCASC high1 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
 xmcascode2_0 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ at the bias density; 0.5 um keeps the cascode bias node near 7 pF
 xmcascode2_1 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 2 of 9
 xmcascode2_2 OUT PMCASC high2 VMIRROR sky130_fd_pr__pfet_01v8_lvt w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 3 of 9
@@ -121,6 +133,14 @@ xmirror2_5 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 
 xmirror2_6 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 7 of 9
 xmirror2_7 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 8 of 9
 xmirror2_8 high2 mirror VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=93.3333 l=0.5 ad=27.07 as=27.07 pd=187.2 ps=187.2 $ part 9 of 9
+* The mirror's diode node sits about 0.33 V below the output at every corner. The shift resistor
+* holds the input side's drains at the output's level instead, so the mirror copies without a
+* systematic error, and a matched sink on the output takes the resistor's current back out.
+xshift shifted mirror VSS sky130_fd_pr__res_high_po w=1.41 l=9.2 $ 0.30 to 0.36 V at the sink's current
+xsink1 mirror NCASC sink1 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode at the folding cascodes' density: the sinks match 0.33 V apart
+xsink1_source sink1 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ a fifth of a folding source, about 210 uA: the diode node settles in about 10 ns
+xsink2 OUT NCASC sink2 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the other sink
+xsink2_source sink2 NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as the other sink
 xcomp0 OUT VMIRROR bias_pcap
 xcomp1 OUT VMIRROR bias_pcap
 xpark_mirror mirror ENABLE VMIRROR VMIRROR sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the mirror off
