@@ -24,6 +24,7 @@ mismatch: layout
 
 crossings: layout
 	signoff sim benches/crossings.toml trim pd stability dac_range ring_start -j $(JOBS) --out build/crossings
+	$(PYTHON) -m bulwark.crossings build/crossings doc/crossings.rst $$(git describe --always --dirty)
 
 test: deps
 	$(PYTHON) -m pytest -q tests
