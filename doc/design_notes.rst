@@ -495,15 +495,18 @@ Extracted ring out of the trim range at ss
    every code lies in the range with no change of the DAC (at tt it gives codes 8, 6 and 4 with
    125.4, 124.5 and 124.9 ps at -40, 27 and 125 C, and at ss and 125 C code 19 with 124.6 ps). Both ends sit on the range's limits. The
    largest steps, at the fast end, are 2.8 and 2.6 % in frequency (codes 2 to 4 at ff and 125 C,
-   from the search's runs of that trim bench). The crossing runs, made before the taps were held, gave
-   code 29 at ss, 1.62 V and -40 C with the passives low as well (trim bench, ``doc/crossings.rst``).
+   from the search's runs of that trim bench). The crossing runs made before the taps were held gave
+   code 29 at ss, 1.62 V and -40 C with the passives low; those of ``make crossings`` on commit
+   1738765 give code 28 with 124.7 ps there, and codes 3 to 28 at all ten points (trim bench,
+   ``doc/crossings.rst``).
 
 Headroom at code 31 lost at 1.62 V and 125 C, not fixed
    In the crossing runs the least Vds - Vdsat of the DAC at code 31 is -20, -48 and -88 mV at ff, tt
    and ss, each at 1.62 V and 125 C, in the base cells' cascodes (dac_range bench, schematic DAC into
    the extracted ring's diode). The cause is not traced yet. The DAC stays monotonic there with a step
-   error of at most 0.015 LSB, and the trim searches at those points stop at codes 4, 8 and 20, so the
-   LSB row is met, but the top codes no longer come from saturated cascodes.
+   error of at most 0.015 LSB, and the trim searches at those points stop at codes 3, 7 and 19
+   (``make crossings`` on commit 1738765), so the LSB row is met, but the top codes no longer come
+   from saturated cascodes.
 
 Bias
 ----
@@ -591,7 +594,10 @@ nbias buffer static error at 1.62 V and 125 C, not fixed
    ss at 1.62 V and 125 C, against 45 to 53 dB at the other points, and its static error reaches
    -3.0, -4.2 and -6.5 mV against the 0.5 mV of the release budget (stability bench, schematic bias
    cell with the extracted ring's diodes). The cause is not traced yet. The phase margin there is
-   still 118 to 128 degrees.
+   still 118 to 128 degrees. With the mirror of four-unit columns (Static error of the precharge
+   buffers) the crossing runs of ``make crossings`` on commit 1738765 give loop gains of 27.6, 25.1
+   and 21.9 dB and static errors of 1.47, 0.75 and -0.37 mV there, so ff and tt at 1.62 V and 125 C
+   still miss the budget.
 
 Pbias line driven below its diode at release
    In the release bench (whole macro, extracted ring) the pbias line sat 712 mV below its diode at
@@ -676,6 +682,36 @@ Static error of the precharge buffers
    late at tt), so the release row keeps 13 ns at ss instead of about 29. The bias noise bench gives
    27.9 ps at tt, as before (``signoff sim signoff/tdc.toml bias_noise --corner tt``), and took about
    6 minutes, so its time-out is now 12 minutes instead of 6.
+
+pbias buffer static error at the crossings, not fixed
+   In the crossing runs of ``make crossings`` on commit 1738765 the stability bench (code 16,
+   schematic bias cell and DAC, extracted ring) gives the pbias buffer a static error of 0.53 to
+   3.49 mV in magnitude at nine of the ten points, the most at ff, 1.98 V and 125 C with the passives high,
+   against 0.5 mV at tt, ss and ff. The shift resistor does not track what it stands for. An
+   operating point of that bench's deck at five points gives the shift that the mirror needs (the
+   output's level less the diode node's) and the one the resistor makes:
+
+   ===================  ============  ============  ===============
+   Point                needed (mV)   made (mV)     static error (mV)
+   ===================  ============  ============  ===============
+   ff fast supply cold  472           298           -1.00
+   tt slow supply cold  396           310           -0.69
+   ff passives high     368           485           3.49
+   tt fast supply hot   302           431           1.71
+   ss slow supply hot   227           440           1.80
+   ===================  ============  ============  ===============
+
+   The need is the standard mirror's source-gate voltage less that of the ring's lvt diode, and it
+   falls with temperature, while the resistor's drop rises with temperature and with the passives'
+   corner. With the buffer's loop gain of 35 to 44 dB, each 100 mV of difference gives about 1 mV.
+   A shift that tracks needs a level from the two device types themselves, for instance the
+   mirror's gate taken from an lvt replica of the ring's diode; that was not tried. The release
+   bench at the four points where a buffer's static error is largest still meets its row
+   (``signoff sim benches/crossings.toml release --corner ff_passives_high,ss_slow_supply_hot,
+   tt_fast_supply_hot,ff_slow_supply_hot``): 152.0, 179.6, 163.4 and 165.4 ns at codes 4, 19, 4
+   and 3, with PG - PB at the hand-over of -0.74, 2.87, -0.04 and -1.56 mV and NG - NB of 0.15,
+   -2.90, -0.12 and 0.12 mV, because the line at the searched code and the filter's slow pull to
+   the diode make the hand-over error differ from the stability bench's figure at code 16.
 
 Mirror cascodes' well forward-biased in power-down
    With the pbias buffer's mirror moved to VDD, its park device held the cascodes' drains at VDD
