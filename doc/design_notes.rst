@@ -418,18 +418,27 @@ Operating point printed no line voltage
    clears the save list before every analysis.
 
 CI over its budget
-   The last whole CI run took 56 minutes and about 351 bench core-minutes on 8 cores, against 30
-   minutes and 180. Each of the 39 runs of the trim, conv, typ, dnl and release benches began with
-   the six steps of the search, about 100 ns of the macro. The benches now find the search's code
-   from the two codes around the threshold (``trim.bracket``): code 16, then the codes that the
-   counts so far place next to the threshold, with a step of 1.6 % a code until two counts give the
-   slope. At tt the trim bench ran three codes at each temperature instead of five or six and read
-   the same codes and LSBs as before (8, 6 and 4; 125.37, 124.49 and 124.90 ps at -40, 27 and 125 C,
-   ``signoff sim signoff/tdc.toml trim --corner tt``, extracted ring) in 25 % less CPU time. At ss and
-   ff, where a code moves the frequency by about 0.8 and 2.5 %, it ran four or five codes and read
-   the same codes as the last CI run (28 and 19 at ss, 6 and 4 at ff, at -40 and 125 C). The LSB window is two periods instead of four, typ
-   waits 5 ns instead of 20 before PD falls and between conversions, and release runs 270 ns instead
-   of 300.
+   The whole CI run on the commit "Crossing runs tabled by bulwark.crossings from make crossings"
+   (``.ci/run`` on a clean clone, empty HOME, nothing else running) took 80 minutes and about 510 bench
+   core-minutes on 8 cores, against 30 minutes and 180. The dnl bench took 333 of them in 23 runs of 12
+   to 18 minutes: the search of three codes and the DNL run took about 3 minutes, the held-clock run
+   about 1, and each of six or seven bisection steps about 1.3, every one a run of the whole macro,
+   since every deck of a bench creates the same instances in the same order. conv took 61 (three runs
+   of about 20 minutes), trim 45 (nine runs of 4 to 6), release 42 (three of 14 to 15), typ 22, and pd,
+   stability, the faults and the ring's configuration about 6 together. conv, typ, release and dnl each
+   run longer than the 12 minutes a bench is allowed.
+
+   The whole CI run before it took 56 minutes and about 351 bench core-minutes. Each of the 39 runs of
+   the trim, conv, typ, dnl and release benches began with the six steps of the search, about 100 ns of
+   the macro. The benches now find the search's code from the two codes around the threshold
+   (``trim.bracket``): code 16, then the codes that the counts so far place next to the threshold, with
+   a step of 1.6 % a code until two counts give the slope. At tt the trim bench ran three codes at each
+   temperature instead of five or six and read the same codes and LSBs as before (8, 6 and 4; 125.37,
+   124.49 and 124.90 ps at -40, 27 and 125 C, ``signoff sim signoff/tdc.toml trim --corner tt``,
+   extracted ring) in 25 % less CPU time. At ss and ff, where a code moves the frequency by about 0.8
+   and 2.5 %, it ran four or five codes and read the same codes as the last CI run (28 and 19 at ss, 6
+   and 4 at ff, at -40 and 125 C). The LSB window is two periods instead of four, typ waits 5 ns
+   instead of 20 before PD falls and between conversions, and release runs 270 ns instead of 300.
 
    The floor is the simulator. The macro has 2,590 BSIM4 devices and 14,011 equations, and an
    iteration takes about 8.6 ms, nearly all of it in device evaluation, with four iterations a step

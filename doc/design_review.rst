@@ -186,7 +186,8 @@ trim bench at the crossings of the supply and temperature ranges.
      - serious
      - One ngspice session a bench, shorter search windows, the DNL ramps on every sampler at once.
      - CI's wall time and every bench's time, recorded with each change. The budget of 180 bench
-       core-minutes is not met yet: the last run took 56 minutes and 351 core-minutes on 8 cores.
+       core-minutes is not met yet: the last run took 80 minutes and about 510 core-minutes on 8 cores,
+       dnl 333 of them.
    * - 23
      - The ring's nodes carried 3 fF of wire, while a straight row returns N14 over about 250 um.
      - moderate

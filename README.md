@@ -37,16 +37,15 @@ change of the trim code. The macro uses the kit's 1.8 V MOS devices only.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of the commit "Merge branch 'power'"
-(`signoff run signoff/tdc.toml` and `signoff run signoff/ring.toml`), with the ring drawn and
-extracted (capacitance only) and every other block simulated from its schematic. The commits after it
-change only documents and `signoff/pending`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
-passives high) and ff (1.98 V, 125 C, passives low), and the LSB row also runs at the other end of
-the temperature range on each corner. Rows that are not met, and the model, logic and flow rows that
-are not built yet, are listed in `signoff/pending`. That run ended in SIGNOFF FAIL for
-`signoff/tdc.toml` only because `signoff/pending` still listed the DNL mismatch row, which all 20
-samples met, and the row was then removed. SIGNOFF OPEN, which the list as it stands gives, is not a
-sign-off either.
+Every figure below comes from the `.ci/run` on a clean clone of the commit "Crossing runs tabled by
+bulwark.crossings from make crossings" with an empty HOME (`signoff run signoff/tdc.toml` and
+`signoff run signoff/ring.toml`), with the ring drawn and extracted (capacitance only) and every other
+block simulated from its schematic. The commits after it change only documents and
+`signoff/pending`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, passives high) and ff
+(1.98 V, 125 C, passives low), and the LSB row also runs at the other end of the temperature range on
+each corner. Rows that are not met, and the model, logic and flow rows that are not built yet, are
+listed in `signoff/pending`. Both configurations ended in SIGNOFF OPEN, which is not a sign-off: only
+SIGNOFF PASS is.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -54,22 +53,26 @@ sign-off either.
 | Trim code at -40 C and 125 C | reported | 8, 4 | 28, 19 | 6, 4 |
 | LSB at code 16 at the corner (ps) | reported | 106.22 | 136.89 | 98.13 |
 | 57.3 ns result off the 20 to 180 ns line (LSB) | at most 1.5 | 0.566 | 0.099 | 0.498 |
-| Fine-phase DNL (LSB) | at most 0.5 | 0.196 | 0.227 | 0.122 |
-| Fine-phase DNL over 20 mismatch samples at tt (LSB) | at most 0.5 | 0.209 to 0.421 |  |  |
+| Fine-phase DNL (LSB) | at most 0.5 | 0.181 | 0.290 | 0.087 |
+| Fine-phase DNL over 20 mismatch samples at tt (LSB) | at most 0.5 | 0.243 to 0.453 |  |  |
 | Active power (mW) | at most 0.7 at tt | 0.637 | 0.520 | 0.931 |
-| Power-down current (uA) | at most 5 at ff |  |  | 1.70 |
-| Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 114.4, 110.3 | 110.3, 105.7 | 103.4, 100.1 |
-| Release to 1 % of final frequency (ns) | at most 200 | 157.8 | 172.0 | 147.5 |
+| Power-down current, worse of codes 0 and 31 (uA) | at most 5 at ff |  |  | 1.71 |
+| Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 110.7, 112.7 | 111.1, 98.7 | 103.6, 98.7 |
+| Release to 1 % of final frequency (ns) | at most 200 | 164.9 | 187.2 | 148.6 |
 | Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 0 | 1 |
-| Word error after power-down release, typ bench (LSB) | at most 1 at tt | 0 |  |  |
+| Word error after power-down release, typ bench (LSB) | at most 1 at tt | 1 |  |  |
 
 The ring alone, loaded by schematic samplers at a bench current of 10.3 uA, gives a DNL of 0.071,
-0.182 and 0.031 LSB at tt, ss and ff (`signoff/ring.toml`, ring_dnl bench). That row stays open
+0.179 and 0.043 LSB at tt, ss and ff (`signoff/ring.toml`, ring_dnl bench). That row stays open
 because the samplers have no layout yet. The bias cell's .noise estimate of the ring jitter at 1 us is
 28.0, 23.7 and 32.8 ps at tt, ss and ff (`benches/bias_noise.sp` at code 16 on the extracted ring, run
 by `signoff sim`, not by the sign-off run, which runs only the benches that rows name). The jitter row
 itself needs the model, which is not built yet. The crossings of supply, temperature and passives
-with the process corners are tabled in `doc/crossings.rst`.
+with the process corners are tabled in `doc/crossings.rst`, generated from a run of `make crossings`.
+
+That CI run took 80 minutes on 8 cores and about 510 bench core-minutes (dnl 333 in 23 runs of 12 to
+18 minutes, conv 61, trim 45, release 42, typ 22), against the budget of 30 minutes and 180
+core-minutes; `doc/design_notes.rst` (CI over its budget) says why.
 
 ## Ports
 
