@@ -5,6 +5,7 @@ architecture is missed.
     python3 -m bulwark.crossings build/crossings doc/crossings.rst
 """
 
+import math
 import pathlib
 import re
 import sys
@@ -105,7 +106,7 @@ def as_number(where, name, text):
         value = float(text)
     except ValueError:
         raise CrossingsError(f"{where}: {name} = {text} is not a number") from None
-    if value != value or value in (float("inf"), float("-inf")):
+    if not math.isfinite(value):
         raise CrossingsError(f"{where}: {name} = {text} is not a finite number")
     return value
 
@@ -167,7 +168,7 @@ def document(run, commit, config=CONFIG):
                  [[label(name), process, f"{vdd:.2f} V", f"{temp} C", passives] for name, process, vdd, temp, passives in where]),
            "",
            f"Every figure on this page comes from one run of ``make crossings`` on commit {commit}, which runs",
-           "``signoff sim benches/crossings.toml trim pd stability dac_range ring_start``. The ring is extracted",
+           f"``signoff sim benches/crossings.toml {' '.join(COLUMNS)}``. The ring is extracted",
            "from its layout (capacitance only) and every other block is simulated from its schematic.", ""]
     for bench, (log, columns) in COLUMNS.items():
         title, text = TITLES[bench]

@@ -38,16 +38,26 @@ def search(count):
     step keeps code + 1 where its count lies nearer 266.7.
     """
     code, visited = 0, []
+
+    def at(code):
+        return _checked(count(code), f"count at code {code}")
+
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
         visited.append(trial)
-        if _checked(count(trial), f"count at code {trial}") < THRESHOLD:
+        if at(trial) < THRESHOLD:
             code = trial
     if code < CODES - 1:
         visited.append(code + 1)
-        if abs(_checked(count(code + 1), f"count at code {code + 1}") - TARGET) < abs(_checked(count(code), f"count at code {code}") - TARGET):
-            code += 1
+    code = _nearer(code, at)
     return code, code in (0, CODES - 1), visited
+
+
+def _nearer(code, at):
+    """The sixth step: code + 1 where its count at(code + 1) lies nearer TARGET than code's."""
+    if code < CODES - 1 and abs(at(code + 1) - TARGET) < abs(at(code) - TARGET):
+        return code + 1
+    return code
 
 
 def bracket(count, first=16):
@@ -77,8 +87,7 @@ def bracket(count, first=16):
             break
         code = min(max(math.floor(_crossing(counts, below, above)), below + 1), above - 1)
 
-    if code < CODES - 1 and abs(at(code + 1) - TARGET) < abs(at(code) - TARGET):
-        code += 1
+    code = _nearer(code, at)
     return code, code in (0, CODES - 1), visited
 
 
