@@ -62,13 +62,15 @@ SIGNOFF PASS is.
 | Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 0 | 1 |
 | Word error after power-down release, typ bench (LSB) | at most 1 at tt | 1 |  |  |
 
-The ring alone, loaded by schematic samplers at a bench current of 10.3 uA, gives a DNL of 0.071,
-0.179 and 0.043 LSB at tt, ss and ff (`signoff/ring.toml`, ring_dnl bench). That row stays open
-because the samplers have no layout yet. The bias cell's .noise estimate of the ring jitter at 1 us is
-28.0, 23.7 and 32.8 ps at tt, ss and ff (`benches/bias_noise.sp` at code 16 on the extracted ring, run
-by `signoff sim`, not by the sign-off run, which runs only the benches that rows name). The jitter row
-itself needs the model, which is not built yet. The crossings of supply, temperature and passives
-with the process corners are tabled in `doc/crossings.rst`, generated from a run of `make crossings`.
+The ring alone, loaded by schematic samplers at a bench current of 10.3 uA, gives a DNL of 0.071, 0.179
+and 0.043 LSB at tt, ss and ff (`signoff/ring.toml`, ring_dnl bench). That row stays open because the
+samplers have no layout yet. The bias cell's .noise estimate of the ring jitter at 1 us is 28.0, 23.7
+and 32.8 ps at tt, ss and ff (`benches/bias_noise.sp` at code 16 on the extracted ring, run by `signoff
+sim`, not by the sign-off run, which runs only the benches that rows name). At the codes that the search
+picks at tt and ff, the same bench gives more than the row's 40 ps from the bias chain alone, so the
+built bias cell misses the jitter row there. The jitter row itself needs the model, which is not built
+yet. The crossings of supply, temperature and passives with the process corners are tabled in
+`doc/crossings.rst`, generated from a run of `make crossings`.
 
 That CI run took 80 minutes on 8 cores and about 510 bench core-minutes (dnl 333 in 23 runs of 12 to
 18 minutes, conv 61, trim 45, release 42, typ 22), against the budget of 30 minutes and 180
@@ -82,7 +84,7 @@ core-minutes; `doc/design_notes.rst` (CI over its budget) says why.
 | IREF | input | 10 uA sunk into one nMOS diode, at least 0.3 V below VDD |
 | PD | input | power-down, high: every bias branch and both precharge buffers off, ring in reset, latches cleared |
 | SETTLE | input | high for 7 clocks of 32 MHz (219 ns) after PD falls and after every change of TRIM: the precharge buffers copy the diode voltages onto the filtered lines, then hand over to the filters |
-| T0 to T4 | input | trim code (TRIM[4:0]), held by the wake-up logic |
+| T0 to T4 | input | trim code (TRIM[4:0]), held by the wake-up logic, searched again after a change of supply or temperature |
 | CLR | input | clear and arm, high: resets the counters, OVF and the START and STOP latches |
 | START, STOP | input | rising edges through Schmitt buffers; a STOP pulse before START is ignored |
 | PH0 to PH14 | output | phase word, PH[k] high when N[k] lay above N[k+1] at the sampler clock |
@@ -117,10 +119,11 @@ a wrong width or a value that is not an integer bit raises `DecodeError` naming 
 
 The trim code comes from a successive-approximation search (`bulwark/trim.py`, the same steps as the
 wake-up logic). Five steps from the top bit keep a trial bit while the ring counts fewer than 267
-periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266.7. On a table whose
-count rises with the code, only the two codes on either side of 267 decide those steps, so the benches
-count code 16 and then the codes that the counts so far place next to the threshold, until that pair
-is known (`trim.bracket`). That takes three runs where the first guess is right instead of six, and
+periods in 1 us, and a sixth step keeps code + 1 where its count lies nearer 266.7. The LSB holds at the
+supply and temperature of the last search, so the search must run again after either moves. On a table
+whose count rises with the code, only the two codes on either side of 267 decide those steps, so the
+benches count code 16 and then the codes that the counts so far place next to the threshold, until that
+pair is known (`trim.bracket`). That takes three runs where the first guess is right instead of six, and
 the unit tests hold it to the search's code over 400 random rising tables.
 
 ## Ring layout
