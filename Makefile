@@ -21,6 +21,7 @@ corners: layout
 
 mismatch: layout
 	signoff sim $(CONFIG) dnl --corner tt --samples 20 --out build/mismatch
+	signoff sim signoff/handover.toml handover --corner tt,ss,ff --samples 20 --out build/mismatch_handover
 
 crossings: layout
 	signoff sim benches/crossings.toml trim pd stability dac_range ring_start -j $(JOBS) --out build/crossings
@@ -34,7 +35,8 @@ check: test layout
 	mkdir -p build
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	signoff run signoff/ring.toml -j $(JOBS) | tee build/signoff_ring.log; ring=$${PIPESTATUS[0]}; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$(( status | ring ))
+	signoff run signoff/handover.toml -j $(JOBS) | tee build/signoff_handover.log; handover=$${PIPESTATUS[0]}; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$(( status | ring | handover ))
 
 layout: deps
 	mkdir -p build/layout doc

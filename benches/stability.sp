@@ -35,8 +35,8 @@ vnprobe nout nbuffer dc 0 ac 1
 inprobe 0 nout dc 0 ac 0
 vpprobe pout pbuffer dc 0 ac 0
 ipprobe 0 pout dc 0 ac 0
-xnswitch vdd 0 enable enableb nout ib ng bias_nswitch
-xpswitch vdd 0 enable enableb pout pb pg bias_pswitch
+xnswitch vdd 0 enable enableb enable enableb nout ib ng bias_nswitch
+xpswitch vdd 0 enable enableb enable enableb pout pb pg bias_pswitch
 xnline ib ng 0 bias_nline
 xpline pb pg vdd 0 bias_pline
 

@@ -228,3 +228,46 @@ def settle_to(edges, start, final, tolerance=0.01, tail=5):
     if outside[-1] > len(periods) - 1 - tail:
         raise MeasureError(f"the ring is still more than {tolerance:.0%} off its final frequency near the end of the run")
     return float(ends[outside[-1]] - start)
+
+
+def line_sensitivity(base, moved, base_line, moved_line):
+    """The ring's relative frequency change per volt on one line, from two runs that differ only
+    in that line's voltage: base and moved frequencies, and the line's voltage in each."""
+    frequencies = _finite("frequencies", [base, moved])
+    lines = _finite("line voltages", [base_line, moved_line])
+    if not numpy.all(frequencies > 0):
+        raise MeasureError("the ring's frequencies must be positive")
+    if lines[1] == lines[0]:
+        raise MeasureError("the two runs give the same line voltage")
+    return float((frequencies[1] / frequencies[0] - 1) / (lines[1] - lines[0]))
+
+
+def frequency_error(errors, sensitivities):
+    """The ring's relative frequency error at each point, from each line's voltage error (one
+    column a line) through that line's relative sensitivity per volt."""
+    sensitivities = _finite("sensitivities", sensitivities)
+    try:
+        table = numpy.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("line errors hold something that is not a number") from None
+    if table.ndim != 2 or not len(table) or table.shape[1] != len(sensitivities):
+        raise MeasureError("line errors must be a table with one column for each sensitivity")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError("line errors hold a non-number")
+    return table @ sensitivities
+
+
+def settle_within(time, error, start, tolerance=0.01):
+    """Time from start to the last point whose relative error lies outside the tolerance; the
+    run's last point must lie inside."""
+    time, (error,) = _check(time, error)
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError("the start lies outside the run")
+    outside = numpy.nonzero((numpy.abs(error) > tolerance) & (time >= start))[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the error is still beyond {tolerance:.0%} at the end of the run")
+    beyond = numpy.abs(error[last:last + 2]) - tolerance
+    return float(_zero(time[last:last + 2], beyond, 0) - start)

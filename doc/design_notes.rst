@@ -727,3 +727,61 @@ Mirror cascodes' well forward-biased in power-down
    while their well, still on the switched supply, fell in power-down. The junction conducted and
    the macro drew 15.8 uA at ff (pd bench). The cascodes share the mirror's well on VDD, and the
    macro draws 1.70 uA.
+
+Hand-over error with mismatch
+   The handover bench (the release with the ring held in reset, each line's error against its DC
+   voltage turned into the ring's frequency error through that line's own sensitivity, read at the
+   first count 300 ns after PD falls) gave up to 1.84 % over ten fixed-seed samples at tt, three of
+   them above 1 %, and -0.39, -0.62 and +0.08 % at tt, ss and ff on nominal devices. At tt the ring
+   moves by 0.24 % a millivolt of NG and -0.13 % a millivolt of PG. Its settling times on nominal
+   devices (164.4, 184.1 and 145.4 ns) agree with the release bench's running ring (164.9, 187.2 and
+   148.6 ns).
+
+   Two causes added up. Each buffer's offset was copied onto its line and stayed there, since the line
+   relaxes only with the filter's 27 us. The offset of each group of devices, from a 1 mV step on
+   its gates in an operating point of the stability bench's circuit at tt and the kit's mismatch
+   coefficients, gave 2.95 mV rms for the nbias buffer, from its lvt input pair (1.2 mV a side) and
+   its lvt folding sources (1.7 mV a side at 2.4 times the input pair's gm), and 2.96 mV for the pbias
+   buffer, whose mirror carried 4.6 times its input pair's current (1.4 mV a side) beside the input
+   pair (1.2 mV) and the folding sources (0.9 mV). The nominal error came from the hand-over itself.
+   The enable line rose through a 0.84 um pull-up into about 2.5 pF, so the header cut the buffers'
+   supply 15 ns before the T-switches had opened and the sagging buffers pulled the lines by 1 to
+   4 mV, and the line-side half of each switch then released its channel charge onto the line, which
+   moved PG by up to 6 mV at ff. A deck of the DAC, the bias cell and the extracted ring in reset
+   (about 25 s a corner) was used for the attempts below before the handover bench.
+
+   ======= ================================================ =========================================
+   Attempt Change                                           Result
+   ======= ================================================ =========================================
+   1       nbias input pair four lvt devices of 40/0.5 a    offsets 1.26 and 1.51 mV rms, loop gains
+           side and folding sources on standard pMOS        56 to 59 dB, phase margin at least 77
+           (half the lvt device's mismatch) with every      degrees; but the buffers started 30 to
+           device on their bias line; pbias tail doubled,   50 ns later, because the standard pMOS
+           input pair four devices of 80/0.5 a side; the    bias line (about 9 pF) charged from an
+           enable pull-up five times wider and the buffers' 80 uA copy, and NG was 217 mV short at
+           supply and bias turned off from a later enable   150 ns at tt
+   2       bias copy and nmos bias branch three times       NG within 0.5 mV by 180 ns at tt and
+           wider, half-size dummies on the line side of     3 mV by 200 ns at ss; the supply kick is
+           each T-switch                                    gone, the switch charge still moves NG by
+                                                            0.6 to 1.7 mV and PG by 1.5 to 3.6 mV
+   3       line-side pair of each T-switch on the early     the hand-over moves the lines by at most
+           enable, buffer-side pair and shunt on the later  0.15 mV at tt, ss and ff
+           one, dummies on the line of half the nmos and
+           two thirds of the pmos
+   ======= ================================================ =========================================
+
+   The same estimate now gives 1.26 mV rms for the nbias buffer (inputs 0.61 mV and sources 0.63 mV a
+   side) and 1.51 mV rms for the pbias buffer (inputs 0.86, mirror 0.46 and sources 0.41 mV a side),
+   with static errors within 0.06 mV, loop gains of 50 to 58 dB and phase margins of 77 to 122 degrees
+   in the stability bench. The bias cell has 230 MOS devices instead of 207, so every block created
+   after it in the macro (ring, samplers, counters) draws other mismatch values in a given
+   sample than before. The lines sit 0.29 mV below their diodes at ff and 125 C from the dummies'
+   junction leakage, against 0.15 mV before; the search and the operating points include it.
+
+   The handover bench then gives 0.06 and 0.28 % at tt and ff on nominal devices, with settling times
+   of 159.7 and 163.8 ns (``signoff sim signoff/handover.toml handover --corner tt,ss,ff --samples
+   0``). Its ss run ran past the 12 minutes that the bench then had, while 20 runs shared the eight
+   cores, and gave no figure; the bench now has 25. Over fixed-seed samples (``--samples 10`` at tt,
+   ``--samples 5`` at ss and ff) the error at the first count is 0.003 to 0.27 % at tt, 0.05 to 0.21 %
+   at ss and 0.03 to 0.48 % at ff, and every sample settles to 1 % within 158 to 172 ns. NG and PG sit
+   0.75 and 1.0 mV rms off their DC voltages at tt, against 3.3 and 2.9 mV before.

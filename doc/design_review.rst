@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan,
-and the first transistor cut was reviewed again once it ran at every corner. Each finding below was
-worked as a concrete case. The tables give the fix that the design carries and the test or run that
-covers it. A run named as not built is listed in ``signoff/pending`` until it exists.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, the
+first transistor cut was reviewed again once it ran at every corner, and the design once more with its
+corners closed and the ring drawn. Each finding below was worked as a concrete case. The tables give
+the fix that the design carries and the test or run that covers it. A run named as not built is listed
+in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -243,10 +244,29 @@ trim bench at the crossings of the supply and temperature ranges.
      - The lsb row at -40 and 125 C on every corner; a wider DAC range and a more current-limited ring.
      - Row lsb at six points; ``make crossings``.
 
+Review of the closed corners
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 32
+     - Buffer offset with mismatch (2.9 mV rms a line) stays on the lines after the hand-over, so 3 of 10
+       tt samples start counting over 1 % off.
+     - serious
+     - Lower-offset buffers, turned off after the line-side switches open, with dummies.
+     - Row release_mismatch, handover bench.
+
 Review of the decoding and counting plan
 ----------------------------------------
 
-These findings were met while the first cut was built. They are numbered apart from the two review
+These findings were met while the first cut was built. They are numbered apart from the review
 rounds.
 
 .. list-table::

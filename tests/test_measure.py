@@ -1,9 +1,9 @@
 import numpy
 import pytest
 
-from bulwark.measure import (MeasureError, dnl, elapsed, flip_point, level_crossings, line_weighted_frequency, linearity,
-                             logic_level, mean_current, mean_power, pair_crossings, ring_crossings, ring_frequency,
-                             settle_time, settle_to, word_error)
+from bulwark.measure import (MeasureError, dnl, elapsed, flip_point, frequency_error, level_crossings, line_sensitivity,
+                             line_weighted_frequency, linearity, logic_level, mean_current, mean_power, pair_crossings,
+                             ring_crossings, ring_frequency, settle_time, settle_to, settle_within, word_error)
 
 VDD = 1.8
 LSB = 125e-12
@@ -256,3 +256,49 @@ def test_garbled_inputs_to_the_figures_are_refused(bad):
         dnl([0, 1e-10], bad)
     with pytest.raises(MeasureError):
         settle_time([0, 1e-9, bad, 3e-9], 0)
+
+
+def test_line_sensitivity_keeps_its_sign_and_scale():
+    # 3 mV up on a line, frequency 0.72 % up: 2.4 per volt; the same move down gives the same slope
+    assert line_sensitivity(266e6, 266e6 * 1.0072, 0.900, 0.903) == pytest.approx(2.4)
+    assert line_sensitivity(266e6, 266e6 * 0.9928, 0.900, 0.897) == pytest.approx(2.4)
+    assert line_sensitivity(266e6, 266e6 * 0.9961, 1.100, 1.103) == pytest.approx(-1.3)
+    with pytest.raises(MeasureError, match="same line voltage"):
+        line_sensitivity(266e6, 267e6, 0.9, 0.9)
+    for bad in (None, float("nan"), "1", -266e6):
+        with pytest.raises(MeasureError):
+            line_sensitivity(bad, 267e6, 0.9, 0.903)
+
+
+def test_frequency_error_adds_each_line_through_its_own_sensitivity():
+    errors = [[0.004, 0.0], [0.0, 0.004], [-0.005, 0.002], [0.002, -0.005]]
+    assert frequency_error(errors, [2.4, -1.3]) == pytest.approx([0.0096, -0.0052, -0.0146, 0.0113])
+    assert frequency_error(numpy.array(errors)[:, ::-1], [-1.3, 2.4]) == pytest.approx([0.0096, -0.0052, -0.0146, 0.0113])
+    with pytest.raises(MeasureError):
+        frequency_error([[0.004], [0.0]], [2.4, -1.3])
+    with pytest.raises(MeasureError):
+        frequency_error([[0.004, float("nan")]], [2.4, -1.3])
+    with pytest.raises(MeasureError):
+        frequency_error([[0.004, None]], [2.4, -1.3])
+    with pytest.raises(MeasureError):
+        frequency_error([], [2.4, -1.3])
+
+
+def test_settle_within_an_exponential_error():
+    # 5 % exp(-t / 20 ns) from 10 ns: inside 1 % from 10 ns + 20 ns ln 5 = 42.19 ns
+    time = numpy.linspace(0, 200e-9, 2001)
+    error = 0.05 * numpy.exp(-numpy.clip(time - 10e-9, 0, None) / 20e-9)
+    assert settle_within(time, error, 10e-9) == pytest.approx(20e-9 * numpy.log(5), rel=1e-3)
+    assert settle_within(time, -error, 0.0) == pytest.approx(10e-9 + 20e-9 * numpy.log(5), rel=1e-3)
+    assert settle_within(time, error, 0.0, tolerance=0.1) == 0.0
+    # an error that returns beyond the tolerance late sets the time
+    late = error + 0.02 * ((time > 120e-9) & (time < 130e-9))
+    assert settle_within(time, late, 0.0) == pytest.approx(130e-9, abs=0.2e-9)
+    with pytest.raises(MeasureError, match="end of the run"):
+        settle_within(time, error + 0.011, 0.0)
+    with pytest.raises(MeasureError):
+        settle_within(time, error, 300e-9)
+    with pytest.raises(MeasureError):
+        settle_within(time[:-1], error, 0.0)
+    with pytest.raises(MeasureError):
+        settle_within(time, numpy.where(time > 50e-9, numpy.nan, error), 0.0)

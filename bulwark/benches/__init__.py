@@ -3,7 +3,7 @@
 import math
 import sys
 
-NAMES = ("trim", "conv", "typ", "dnl", "release")
+NAMES = ("trim", "conv", "typ", "dnl", "release", "handover")
 
 
 def report(figures, bench):

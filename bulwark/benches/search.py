@@ -27,6 +27,11 @@ def frequency(session, label, code, skip, periods, known=None):
     """The ring's mean frequency over periods of N0, from skip after START. The nearest code in
     known (code to frequency) bounds the run's length: a code runs at least as fast as any lower
     code, and a higher code's frequency over STEP_RATIO a code, with a margin, bounds the rest."""
+    return frequency_and_start(session, label, code, skip, periods, known)[0]
+
+
+def frequency_and_start(session, label, code, skip, periods, known=None, nets=()):
+    """As frequency(), and the voltages of nets at the run's operating point."""
     known = known or {}
     slower = [known[other] for other in known if other <= code]
     faster = [(other - code, known[other]) for other in known if other > code]
@@ -39,13 +44,16 @@ def frequency(session, label, code, skip, periods, known=None):
         bounds = []
 
     # one longer run when the bound was too short
+    saves = ["v(n0)"] + [f"v({net})" for net in nets]
     for longest in bounds + [LONGEST_PERIOD]:
         stop = START + skip + (periods + 1) * longest
-        time, values = session.transient(label, run_events(code), stop, ["v(n0)"])
+        time, values = session.transient(label, run_events(code), stop, saves)
         try:
-            return measure.ring_frequency(time, values[:, 0], session.setting.vdd, START + skip, periods)
+            found = measure.ring_frequency(time, values[:, 0], session.setting.vdd, START + skip, periods)
         except measure.MeasureError as error:
             problem = error
+            continue
+        return found, {net: float(values[0, 1 + index]) for index, net in enumerate(nets)}
     raise SimulationError(f"{session.name}, {label}: {problem}")
 
 

@@ -108,7 +108,13 @@ starts. The precharge buffers then drive the filtered lines NG and PG to the dio
 and are switched off, and in steady operation the ring sees only the filters (658 kOhm of res_high_po
 into 41 pF of gate capacitance, a corner near 6.5 kHz). The buffers' outputs reach the lines through
 T-switches, and the power-down clamps sit on the diode nodes, so nothing with a voltage across it
-touches the line side of a resistor.
+touches the line side of a resistor. When SETTLE falls, the line-side half of each T-switch opens first,
+with dummies on the line taking back its channel charge, and the buffer-side half, the shunt and the
+buffers' supply follow a few ns later. A buffer's offset stays on its line after the hand-over and
+decays only with the filter, so the buffers are sized for a random offset of about 1.3 mV rms on the
+nbias line and 1.5 mV rms on the pbias line (an operating-point estimate from the kit's mismatch
+coefficients, `doc/design_notes.rst`), against a ring frequency that moves by 0.24 % a millivolt of NG
+and -0.13 % a millivolt of PG at tt (handover bench).
 
 `bulwark/decode.py` turns the words into a code of 125 ps steps. PH must be one of the 30 phase words
 (each crossing flips one sampler). N is taken from the counter whose edges lie outside the freeze
@@ -191,14 +197,15 @@ from the same devices. Every output is read as a bit only below 0.2 or above 0.8
 | typ | release from power-down with SETTLE as the wake-up logic drives it, then the three conversions |
 | dnl | the last period's 30 crossings of the running ring, each moved by its sampler's effective crossing time for its kind, found by bisection with ramps at the ring's own slopes |
 | release | release from discharged lines: time to 1 % of the frequency that the code gives with the lines at their DC voltages |
+| handover | release from discharged lines with the ring held in reset: each line's error against its DC voltage, turned into the ring's frequency error through that line's own sensitivity (a current into the line moves it by about 3 mV for one ring run), at the first count 300 ns after PD falls; `signoff/handover.toml` runs it on mismatch samples at tt, ss and ff |
 | pd, stability, bias_noise, ring_start, dac_range, control, counter | plain decks: power-down current at codes 0 and 31, buffer phase margin and static error, .noise of the bias chain, first period after two histories, DAC range and headroom, control and counter timing |
 
 | Command | What it does |
 |---|---|
 | `make typ` | the whole macro on transistors at typical: release from power-down, then conversions of 20, 57.3 and 180 ns |
-| `make check` | the unit tests, the ring's layout, then `signoff run` on `signoff/tdc.toml` and `signoff/ring.toml`, then `signoff/pending` |
+| `make check` | the unit tests, the ring's layout, then `signoff run` on `signoff/tdc.toml`, `signoff/ring.toml` and `signoff/handover.toml`, then `signoff/pending` |
 | `make tables` | gm/ID and starved-inverter delay tables of the kit's devices, into `build/tables` |
-| `make corners`, `make mismatch` | the benches at tt, ss and ff, and the DNL bench over 20 mismatch samples |
+| `make corners`, `make mismatch` | the benches at tt, ss and ff, and the DNL bench at tt and the handover bench at tt, ss and ff over 20 mismatch samples |
 | `make crossings` | the shortest benches at the crossings of supply, temperature, process and passives (`benches/crossings.toml`), with results in `doc/crossings.rst`; `JOBS=2` limits it to two runs at a time |
 | `make layout` | the ring's layout from `layout/ring.py` into `build/layout/ring.gds`, and its picture `doc/ring_layout.png` |
 | `make extract` | DRC and LVS of the ring, then its extracted netlist `build/extracted/ring.spice` |
@@ -214,6 +221,6 @@ from the same devices. Every output is read as a bit only below 0.2 or above 0.8
 | `benches/` | plain ngspice decks, the crossings configuration and the decks of `make tables` |
 | `bulwark/` | decoder, trim search, measurement code and the command benches |
 | `layout/` | the ring's layout script and the script that renders its picture |
-| `signoff/` | the sign-off configurations (`tdc.toml`, and `ring.toml` for the drawn ring), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`tdc.toml`, `ring.toml` for the drawn ring, and `handover.toml` for the release of mismatch samples), the locked limits and the pending list |
 | `doc/` | design review findings, design notes and the layout picture |
 | `tests/` | unit tests of the decoder, the search, the measurements and the DNL bench, and the planted faults |
