@@ -12,7 +12,7 @@ CLOCK = 1 / 32e6
 SETTLE_CLOCKS = 7
 RELEASE = 5e-9
 CLEAR_AFTER_RELEASE = 2e-9
-# the wake-up logic's first count starts a clock and a half after the hand-over
+# START of the first count, 80 ns after the hand-over
 FIRST_COUNT = 300e-9
 TOLERANCE = 0.01
 # about 3 mV on a line through its filter resistor

@@ -37,28 +37,30 @@ change of the trim code. The macro uses the kit's 1.8 V MOS devices only.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of the commit "Crossing runs tabled by
-bulwark.crossings from make crossings" with an empty HOME (`signoff run signoff/tdc.toml` and
-`signoff run signoff/ring.toml`), with the ring drawn and extracted (capacitance only) and every other
-block simulated from its schematic. The commits after it change only documents and
-`signoff/pending`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, passives high) and ff
-(1.98 V, 125 C, passives low), and the LSB row also runs at the other end of the temperature range on
-each corner. Rows that are not met, and the model, logic and flow rows that are not built yet, are
-listed in `signoff/pending`. Both configurations ended in SIGNOFF OPEN, which is not a sign-off: only
-SIGNOFF PASS is.
+Every figure below comes from the `.ci/run` on a clean clone of the commit "Bias cell: precharge buffers
+with lower offset, turned off only after the line-side switches open" with an empty HOME (`signoff run`
+on `signoff/tdc.toml`, `signoff/ring.toml` and `signoff/handover.toml`), with the ring drawn and
+extracted (capacitance only) and every other block simulated from its schematic. The commits after it
+change only documents and one code comment. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
+passives high) and ff (1.98 V, 125 C, passives low), and the LSB rows also run at the other end of the
+temperature range on each corner. Rows that are not met, and the model, logic and flow rows that are not
+built yet, are listed in `signoff/pending`. `signoff/tdc.toml` and `signoff/ring.toml` ended in SIGNOFF
+OPEN, which is not a sign-off, and `signoff/handover.toml`, whose one row is the project's own and not
+the specification's locked list, in SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| LSB after trim at -40 C and 125 C (ps) | 120 to 130 | 125.37, 124.90 | 124.68, 124.57 | 125.14, 124.07 |
+| LSB after trim at -40 C and 125 C (ps) | 120 to 130 | 125.37, 124.88 | 124.68, 124.57 | 125.14, 123.80 |
 | Trim code at -40 C and 125 C | reported | 8, 4 | 28, 19 | 6, 4 |
-| LSB at code 16 at the corner (ps) | reported | 106.22 | 136.89 | 98.13 |
-| 57.3 ns result off the 20 to 180 ns line (LSB) | at most 1.5 | 0.566 | 0.099 | 0.498 |
-| Fine-phase DNL (LSB) | at most 0.5 | 0.181 | 0.290 | 0.087 |
-| Fine-phase DNL over 20 mismatch samples at tt (LSB) | at most 0.5 | 0.243 to 0.453 |  |  |
-| Active power (mW) | at most 0.7 at tt | 0.637 | 0.520 | 0.931 |
-| Power-down current, worse of codes 0 and 31 (uA) | at most 5 at ff |  |  | 1.71 |
-| Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 110.7, 112.7 | 111.1, 98.7 | 103.6, 98.7 |
-| Release to 1 % of final frequency (ns) | at most 200 | 164.9 | 187.2 | 148.6 |
+| LSB at code 16 at -40 C and 125 C (ps) | reported | 110.08, 104.29 | 136.89, 127.29 | 101.50, 97.98 |
+| 57.3 ns result off the 20 to 180 ns line (LSB) | at most 1.5 | 0.566 | 0.099 | 0.431 |
+| Fine-phase DNL (LSB) | at most 0.5 | 0.118 | 0.304 | 0.053 |
+| Fine-phase DNL over 20 mismatch samples at tt (LSB) | at most 0.5 | 0.187 to 0.495 |  |  |
+| Active power (mW) | at most 0.7 at tt | 0.637 | 0.519 | 0.934 |
+| Power-down current, worse of codes 0 and 31 (uA) | at most 5 at ff |  |  | 1.65 |
+| Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 110.5, 120.9 | 77.3, 122.2 | 94.5, 106.9 |
+| Release to 1 % of final frequency (ns) | at most 200 | 159.7 | 170.2 | 165.1 |
+| Frequency error at the first count after release, two mismatch samples (%) | at most 1 | 0.19, 0.23 | 0.16, 0.21 | 0.03, 0.04 |
 | Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 0 | 1 |
 | Word error after power-down release, typ bench (LSB) | at most 1 at tt | 1 |  |  |
 
@@ -72,9 +74,12 @@ built bias cell misses the jitter row there. The jitter row itself needs the mod
 yet. The crossings of supply, temperature and passives with the process corners are tabled in
 `doc/crossings.rst`, generated from a run of `make crossings`.
 
-That CI run took 80 minutes on 8 cores and about 510 bench core-minutes (dnl 333 in 23 runs of 12 to
-18 minutes, conv 61, trim 45, release 42, typ 22), against the budget of 30 minutes and 180
-core-minutes; `doc/design_notes.rst` (CI over its budget) says why.
+That CI run took 112 minutes on 8 cores and about 680 bench core-minutes (dnl 409 in 23 runs of 16 to 22
+minutes, conv 84, release 56, handover 50 in 6 runs, trim 45 in 6 runs, typ 34), against the budget of
+30 minutes and 180 core-minutes; `doc/design_notes.rst` (CI over its budget) says why. On the same
+machine the trim bench at tt and -40 C took 469 s on the commit before the bias change and 431 s on this
+one, so most of the rise over the previous run's 77 minutes comes from the machine, and about 10 minutes
+from `signoff/handover.toml`.
 
 ## Ports
 
