@@ -784,7 +784,7 @@ Hand-over error with mismatch
    cores, and gave no figure; the bench now has 25. Over fixed-seed samples (``--samples 10`` at tt,
    ``--samples 5`` at ss and ff) the error at the first count is 0.003 to 0.27 % at tt, 0.05 to 0.21 %
    at ss and 0.03 to 0.48 % at ff, and every sample settles to 1 % within 158 to 172 ns. NG and PG sit
-   0.75 and 1.0 mV rms off their DC voltages at tt, against 3.3 and 2.9 mV before. In the CI run on that
-   commit the release row gives 159.7, 170.2 and 165.1 ns at tt, ss and ff, and the DNL row with
+   0.75 and 1.0 mV rms off their DC voltages at tt, against 3.3 and 2.9 mV before. In the CI run on the
+   commit that carries the fix the release row gives 159.7, 170.2 and 165.1 ns at tt, ss and ff, and the DNL row with
    mismatch, whose 20 samples now draw other values in the ring and samplers, 0.187 to 0.495 LSB
    against 0.243 to 0.453 before.

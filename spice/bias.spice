@@ -194,7 +194,7 @@ xseries2n middle ENABLE LINE VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 
 xseries2p middle ENABLEB LINE VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ transmission gate, pmos half for the high part of the swing
 xshunt middle LATE REFERENCE VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos: the nbias diode sits 0.9 to 1.2 V above VSS
 * Dummies on the line take back the charge that the line-side pair releases as it opens, which
-* moved the lines by 1 to 6 mV at the hand-over.
+* would otherwise move the line by 1 to 6 mV.
 xdummyn LINE ENABLEB LINE VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ half the line-side nmos
 xdummyp LINE ENABLE LINE VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two thirds of the line-side pmos, from the hand-over runs
 .ends
@@ -207,7 +207,7 @@ xseries2n middle ENABLE LINE VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 
 xseries2p middle ENABLEB LINE VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ transmission gate, pmos half for the high part of the swing
 xshunt middle LATEB REFERENCE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos: the pbias diode sits 0.7 to 1.1 V below VDD
 * Dummies on the line take back the charge that the line-side pair releases as it opens, which
-* moved the lines by 1 to 6 mV at the hand-over.
+* would otherwise move the line by 1 to 6 mV.
 xdummyn LINE ENABLEB LINE VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ half the line-side nmos
 xdummyp LINE ENABLE LINE VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two thirds of the line-side pmos, from the hand-over runs
 .ends
@@ -262,7 +262,7 @@ cw_enableb enableb VSS 20f $ wire estimate
 
 * buffer enable, after the switches
 * The buffers turn off only once the switches have opened, because a buffer losing its supply
-* while still on its line pulled the line by several mV.
+* while still on its line pulls the line by several mV.
 xpbenb benableb enable VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the header off a few ns after the switches open
 xnbenb benableb enable VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the header on within a few ns
 xpben benable benableb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hvt for leakage
