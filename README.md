@@ -41,7 +41,7 @@ Every figure below comes from the `.ci/run` on a clean clone of the commit "Bias
 with lower offset, turned off only after the line-side switches open" with an empty HOME (`signoff run`
 on `signoff/tdc.toml`, `signoff/ring.toml` and `signoff/handover.toml`), with the ring drawn and
 extracted (capacitance only) and every other block simulated from its schematic. The commits after it
-change only documents and one code comment. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
+change only documents and comments. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
 passives high) and ff (1.98 V, 125 C, passives low), and the LSB rows also run at the other end of the
 temperature range on each corner. Rows that are not met, and the model, logic and flow rows that are not
 built yet, are listed in `signoff/pending`. `signoff/tdc.toml` and `signoff/ring.toml` ended in SIGNOFF
