@@ -6,11 +6,9 @@ import numpy
 
 from bulwark import measure
 from bulwark.benches import search
+from bulwark.benches.release import CLOCK, RELEASE, SETTLE_CLOCKS
 from bulwark.spice import Session, SimulationError, Setting, check, code_events, macro_deck
 
-CLOCK = 1 / 32e6
-SETTLE_CLOCKS = 7
-RELEASE = 5e-9
 CLEAR_AFTER_RELEASE = 2e-9
 # START of the first count, 80 ns after the hand-over
 FIRST_COUNT = 300e-9

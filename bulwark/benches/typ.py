@@ -2,11 +2,9 @@
 three conversions."""
 
 from bulwark.benches import search, words
+from bulwark.benches.release import CLOCK, RELEASE, SETTLE_CLOCKS
 from bulwark.spice import Session, Setting, code_events, macro_deck
 
-CLOCK = 1 / 32e6
-SETTLE_CLOCKS = 7
-RELEASE = 5e-9
 # CLR high between conversions, several times what the counters need at tt
 GAP = 5e-9
 
