@@ -449,6 +449,22 @@ CI over its budget
    frequency by 0.15 %. None of them was taken, because the trim steps are under 3 % and the LSB row
    allows 4 %.
 
+   The CI run on the bias cell's hand-over fix took 112 minutes and about 680 bench core-minutes, on
+   a machine on which the trim bench at tt and -40 C took 469 s on the commit before that fix and
+   431 s on it. ``signoff/handover.toml`` added about 10 minutes, its ss run searching six codes. The
+   longest runs of trim, conv, typ, dnl and release reached 70 to 78 % of their time-outs there, so
+   the time-outs are now about twice those runs.
+
+Mismatch draws moved with the bias cell's device count
+   The bias cell's hand-over fix added 23 MOS devices, and in a given sample the ring, samplers and
+   counters, created after the bias cell, then drew other mismatch values (the DNL row with mismatch
+   went from 0.243 to 0.453 LSB to 0.187 to 0.495 LSB over its 20 tt samples). Drawing the fix with 207
+   devices, as before (fewer, wider cascodes and header devices, and lvt devices in place of two
+   standard ones), kept the DAC's and the bias cell's first draws but still moved the samplers' (an
+   operating point of sample 2 at tt gave a sampler clock device a threshold of 0.738 V instead of
+   0.727 V), so the draws do not follow the device count alone. The count was not kept; the figures
+   quoted for mismatch samples are from runs on the current netlist.
+
 Netlists
 --------
 

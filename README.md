@@ -117,9 +117,10 @@ touches the line side of a resistor. When SETTLE falls, the line-side half of ea
 with dummies on the line taking back its channel charge, and the buffer-side half, the shunt and the
 buffers' supply follow a few ns later. A buffer's offset stays on its line after the hand-over and
 decays only with the filter, so the buffers are sized for a random offset of about 1.3 mV rms on the
-nbias line and 1.5 mV rms on the pbias line (an operating-point estimate from the kit's mismatch
-coefficients, `doc/design_notes.rst`), against a ring frequency that moves by 0.24 % a millivolt of NG
-and -0.13 % a millivolt of PG at tt (handover bench).
+nbias line and 1.5 mV rms on the pbias line (an operating-point estimate on the schematic from the kit's
+mismatch coefficients, `doc/design_notes.rst`), against a ring frequency that moves by about 0.24 % a
+millivolt of NG and -0.13 % a millivolt of PG at tt (handover bench, tt samples of the CI run, schematic
+blocks and extracted ring).
 
 `bulwark/decode.py` turns the words into a code of 125 ps steps. PH must be one of the 30 phase words
 (each crossing flips one sampler). N is taken from the counter whose edges lie outside the freeze
