@@ -62,24 +62,83 @@ def reference_current(on_at=None):
     return "0 10u 1 10u" if on_at is None else f"0 0 {on_at:.6g} 0 {on_at + EDGE:.6g} 10u"
 
 
-def macro_body(path=ROOT / "spice" / "tdc.spice"):
+# the macro's blocks by subcircuit, in the order in which spice/tdc.spice creates them
+BLOCKS = ("sampler", "ring", "bias", "dac", "schmitt", "control", "counter")
+
+
+def macro_body(path=ROOT / "spice" / "tdc.spice", through=None):
     """The macro's connections, laid out at the top level so that benches reach its inner nets
-    (n0 to n14, sck) by name; the port names become the top-level nets."""
-    inside, body = False, []
+    (n0 to n14, sck) by name; the port names become the top-level nets. With through, a block of
+    BLOCKS, only the lines before the first block after it: a prefix of the macro's creation
+    order, in which every device takes the macro's mismatch draw."""
+    last = len(BLOCKS) if through is None else BLOCKS.index(through)
+    inside, body, reached = False, [], 0
     for line in Path(path).read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt" and line.split()[1].lower() == "tdc":
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".subckt" and words[1].lower() == "tdc":
             inside = True
         elif word == ".ends" and inside:
             return "\n".join(body)
         elif inside and word != "+":
+            if word.startswith("x"):
+                block = words[-1].lower()
+                if block not in BLOCKS or BLOCKS.index(block) < reached:
+                    raise SimulationError(f"{path}: {words[0]} ({block}) is out of the creation order {', '.join(BLOCKS)}")
+                reached = BLOCKS.index(block)
+                if reached > last:
+                    return "\n".join(body)
             body.append(line)
     raise SimulationError(f"{path} holds no complete subcircuit tdc")
 
 
+# Stand-ins for the control in a deck without it: the control's own output gates, wired as in
+# the control, with the bench setting their two inputs from the control's logic (stand_in_events),
+# and the counters' clock inputs as capacitors.
+STAND_IN_DELAY = 0.3e-9
+STAND_IN_SOURCES = ("sckset", "startn")
+STAND_IN_CLOCK = """vbench_sckset bench_sckset 0 pwl(0 0 1 0)
+vbench_startn bench_startn 0 pwl(0 0 1 0)
+xbench_k1 VDD VSS bench_sckset VSS bench_sckn control_nor
+xbench_k2 VDD VSS bench_sckn sck control_clock
+xbench_e1 cen sck VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the control's CEN inverter
+xbench_e2 cen sck VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the control's CEN inverter
+xbench_u1 VDD VSS bench_startn sck bench_running control_nor"""
+STAND_IN_RING = """xbench_u2 VDD VSS bench_running run control_drive
+xbench_u3 VDD VSS bench_startn rst control_drive
+ccounter_a cka VSS 7f $ a counter's clock input: 0.73 um2 of gate
+ccounter_b ckb VSS 7f $ a counter's clock input: 0.73 um2 of gate"""
+
+
+def stand_in_events(events):
+    """The control's latches on the macro's inputs (name -> [(time, level)]): the start latch set
+    by START and the stop latch by STOP after START, both cleared while CLR or PD is high. Returns
+    the stand-in gates' inputs: sckset (clear or stop, which SCK follows) and startn (the start
+    latch's inverse, which RST follows), each edge STAND_IN_DELAY after the input edge."""
+    def level(name, time):
+        found = 0
+        for when, value in events.get(name, [(0, 0)]):
+            if when <= time:
+                found = value
+        return found
+
+    times = sorted({0.0} | {when for name in ("clr", "pd", "start", "stop") for when, _ in events.get(name, [])})
+    start = stop = 0
+    out = {name: [] for name in STAND_IN_SOURCES}
+    for time in times:
+        clear = level("clr", time) or level("pd", time)
+        start = 0 if clear else int(start or level("start", time))
+        stop = 0 if clear else int(stop or (start and level("stop", time)))
+        for name, value in (("sckset", int(stop or clear)), ("startn", 1 - start)):
+            out[name].append((time + STAND_IN_DELAY if time > 0 else 0.0, value))
+    return out
+
+
 def macro_deck(setting, title, extra="", body=None):
-    """The macro with its drivers and loads. Every bench builds its instances in this order, so a
-    mismatch sample draws the same devices in each of its runs. Sources are set per run by Session."""
+    """The macro with its drivers and loads. Every deck of a bench builds the bench's own devices
+    first and then the macro's in its creation order, so a mismatch sample draws the same devices
+    in each of its decks. Sources are set per run by Session."""
+    body = macro_body() if body is None else body
     lines = [f"{title} at {setting.corner}",
              f".include {setting.header}", f".include {setting.netlist}",
              "vdd VDD 0 {vdd}", "vvss VSS 0 0",
@@ -90,10 +149,26 @@ def macro_deck(setting, title, extra="", body=None):
              "vsense_iref mirror_out iref 0"]
     for name in INPUTS:
         lines += [f"v{name} {name}_drive 0 pwl(0 0 1 0)", f"r{name} {name}_drive {name} {SOURCE_OHMS}"]
-    lines.append(macro_body() if body is None else body)
-    lines += [f"cload_{name} {name} 0 {LOAD}" for name in OUTPUTS]
+    lines.append(body)
+    nets = {word.lower() for line in body.splitlines() for word in line.split()[1:]}
+    lines += [f"cload_{name} {name} 0 {LOAD}" for name in OUTPUTS if name in nets]
     lines += [extra, ".option klu", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def prefix_deck(setting, title, through, extra="", body=None):
+    """The first blocks of the macro, through the block named, with the control's stand-ins for
+    what the deck leaves out, which Session sets on every run."""
+    body = macro_body(through=through) if body is None else body
+    stand_ins = [STAND_IN_CLOCK] + ([STAND_IN_RING] if BLOCKS.index(through) >= BLOCKS.index("ring") else [])
+    if BLOCKS.index(through) >= BLOCKS.index("control"):
+        raise SimulationError(f"a deck through {through} holds the control, which needs no stand-in")
+    return macro_deck(setting, title, extra="\n".join(stand_ins + [extra]), body=body)
+
+
+def analog_deck(setting, title, extra=""):
+    """The samplers, ring, bias and DAC: what a trim search and a run of the ring measure."""
+    return prefix_deck(setting, title, "dac", extra)
 
 
 def check(name, text):
@@ -108,6 +183,8 @@ class Session:
 
     def __init__(self, setting, name, deck):
         self.setting = setting
+        # the stand-ins that a prefix deck holds, set from the macro's inputs on every run
+        self.stand_ins = [source for source in STAND_IN_SOURCES if f"\nvbench_{source} " in deck]
         self.name = name
         self.folder = setting.folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -142,6 +219,10 @@ class Session:
         lines = [f"alter @iref_source[pwl] = [ {reference_current(reference_on)} ]"]
         for name in INPUTS:
             lines.append(f"alter @v{name}[pwl] = [ {pwl(events.get(name, [(0, 0)]), self.setting.vdd)} ]")
+        if self.stand_ins:
+            levels = stand_in_events(events)
+            for source in self.stand_ins:
+                lines.append(f"alter @vbench_{source}[pwl] = [ {pwl(levels[source], self.setting.vdd)} ]")
         check(f"{self.name}, sources", self.command("\n".join(lines)))
 
     def transient(self, label, events, stop, saves, step="20p", most="20p", reference_on=None):

@@ -465,6 +465,34 @@ Mismatch draws moved with the bias cell's device count
    0.727 V), so the draws do not follow the device count alone. The count was not kept; the figures
    quoted for mismatch samples are from runs on the current netlist.
 
+CI past its 120-minute limit
+   The CI run on the commit "Design notes: the CI run on the hand-over fix and why the bench time-outs
+   rose, and the mismatch draws that moved with the bias cell's device count" did not finish within
+   CI's 120 minutes (the same run here took 112 minutes and about 680 bench core-minutes). Every search,
+   every DNL ring run and bisection step, and the release run were runs of the whole macro (about 2,650
+   MOS devices and 4 s of CPU time for each simulated ns at 20 ps steps on this machine, 16 ms an
+   iteration, nearly all of it in device evaluation; device bypass made it slower). ``spice/tdc.spice``
+   now creates the samplers, ring, bias cell and DAC first, so a deck of those blocks is a prefix of the
+   macro's creation order and its devices keep their draws. The searches, the DNL bench's ring run and
+   the release rows run on that deck (about 1,500 devices), with the control's own output gates
+   standing in for the control and 7 fF for each counter's clock input. It ran code 16 and code 6 at tt
+   at 313.822 and 267.619 MHz against the macro's 313.808 and 267.613 MHz, in 36 and 47 s of
+   transient against 76 and 71 s. The DNL bisections run on the samplers alone (about 620 devices).
+   The release row is read from the lines with the ring in reset (the handover bench) instead of a
+   300 ns run of the macro with the ring running; ``release_running`` keeps that run as the method's
+   check. DONE rises 8.4, 14.1 and 6.6 ns after STOP at tt, ss and ff, so the conversions run 20 ns
+   after STOP instead of 25.
+
+Sampler crossings moved with the time step
+   On the samplers alone the DNL bench read 0.194 LSB at tt with the two crossing kinds 15.6 ps apart,
+   against 0.118 LSB and 6.1 ps in the last CI run on the whole macro, and 0.134 LSB and 8.4 ps with a
+   first stand-in that drove the clock stage straight from a source. The same ramps and ring waveforms
+   with a maximum step of 20, 10 and 5 ps put the high kind at 35.3, 34.6 and 34.4 ps and the low kind at
+   51.0, 45.5 and 45.2 ps after the clock: at 20 ps the latch's regeneration is integrated coarsely
+   enough that the low kind moves by 5.7 ps with the deck around it. The ramp runs now take a 10 ps
+   maximum step, within 0.3 ps of 5 ps, at 1.5 times the 20 ps run's time. The ring's run stays at
+   20 ps: at 10 ps its DNL moved from 0.0688 to 0.0673 LSB.
+
 Netlists
 --------
 

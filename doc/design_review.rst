@@ -152,8 +152,8 @@ trim bench at the crossings of the supply and temperature ranges.
      - The LSB row read the search's table value from inside the start transient, on a deck without the
        control, counters or wires.
      - serious
-     - The search and the LSB run in one ngspice session on the macro's own deck; the LSB is the mean
-       period over 4 periods from 40 ns after START, the table's value printed beside it.
+     - The LSB runs on the macro's own deck at the searched code: the mean period over 2 periods from
+       40 ns after START, the search's table value printed beside it.
      - Row lsb (trim bench).
    * - 18
      - Outputs were read as bits against VDD/2, so a mid-rail output decoded as a plausible word.
@@ -172,8 +172,9 @@ trim bench at the crossings of the supply and temperature ranges.
      - The quick table fed the ring from an ideal current source and built its instances in another
        order than the DNL deck.
      - serious
-     - No quick table. Every command bench runs the search on the macro's own deck, fed by the DAC, and
-       the DNL ramp runs keep the macro's devices and their order.
+     - No quick table. Every command bench searches on the macro's first blocks (samplers, ring, bias,
+       DAC), fed by the DAC, and every reduced deck keeps the macro's creation order, so each device
+       keeps its draw.
      - Rows dnl_mismatch and release.
    * - 21
      - A word that needs counter A to have wrapped with OVF clear decoded to the top of the range, and
@@ -262,6 +263,12 @@ Review of the closed corners
      - serious
      - Lower-offset buffers, turned off after the line-side switches open, with dummies.
      - Row release_mismatch, handover bench.
+   * - 42
+     - CI cost: every search and DNL bisection step ran on the whole macro.
+     - serious
+     - Searches, the DNL ring run and the release rows on the samplers, ring, bias and DAC; bisections on
+       the samplers alone; every reduced deck a prefix of the macro's creation order.
+     - CI wall time and bench times, recorded.
 
 Review of the decoding and counting plan
 ----------------------------------------

@@ -230,7 +230,7 @@ class FakeRamps:
                 edges.append(time + (self.clear_delay if name == "clr" else self.delay))
         return edges
 
-    def transient(self, label, events, stop, saves, reference_on=None):
+    def transient(self, label, events, stop, saves, step=None, most=None, reference_on=None):
         time = numpy.arange(0, stop, 2e-12)
         values = numpy.zeros((len(time), 16))
         for edge in self.edges(events):

@@ -3,7 +3,7 @@
 import math
 import sys
 
-NAMES = ("trim", "conv", "typ", "dnl", "release", "handover")
+NAMES = ("trim", "conv", "typ", "dnl", "handover", "release_running")
 
 
 def report(figures, bench):

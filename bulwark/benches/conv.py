@@ -76,8 +76,8 @@ def counter_error(setting):
 
 def figures():
     setting = Setting()
+    code, saturated, _ = search.searched(setting, "conv")
     with Session(setting, "conv", macro_deck(setting, "conv")) as session:
-        code, saturated, _ = search.search(session)
         results, power = [], None
         for interval in words.INTERVALS:
             events = code_events(code) | words.conversion_events(START, interval)

@@ -5,7 +5,8 @@ import numpy
 
 from bulwark import decode, measure
 from bulwark.benches import search
-from bulwark.spice import NODES, SAMPLER_CLOCK, Session, Setting, SimulationError, code_events, macro_body, macro_deck
+from bulwark.spice import (NODES, SAMPLER_CLOCK, Session, Setting, SimulationError, analog_deck, code_events, macro_body,
+                           prefix_deck)
 
 STAGES = decode.STAGES
 KINDS = ("high", "low")
@@ -30,14 +31,16 @@ BISECTIONS = 6
 BRACKET = 2.5e-12
 # a test that lands off its bracket's middle narrows it less, so a few more steps may follow
 MOST_STEPS = 12
+# the latch's decision integrates within 0.3 ps of a 5 ps step at 10 ps, and 5.7 ps off at 20 ps
+RAMP_STEP = "10p"
 
 
 def ramp_body():
-    """The macro with each sampler's two inputs on nets of their own, so every sampler can be
-    driven alone. Only node names change, so the devices and their order, and with them a
-    mismatch sample's draws, are those of the macro."""
+    """The samplers, which the macro creates first, each with its two inputs on nets of their
+    own, so every sampler can be driven alone. Only node names change, so the samplers' devices
+    and their order, and with them a mismatch sample's draws, are those of the macro."""
     lines, found = [], 0
-    for line in macro_body().splitlines():
+    for line in macro_body(through="sampler").splitlines():
         words = line.split()
         if len(words) == 9 and words[0].lower().startswith("xs") and words[-1].lower() == "sampler":
             k = int(words[0][2:])
@@ -141,8 +144,8 @@ def run_ramps(session, code, ramps, label):
     session.command("\n".join(f"alter @vforce_{side}{k}[pwl] = [ {text} ]" for (side, k), text in ramps.sources().items()))
     events = code_events(code) | ramps.events
     saves = [f"v({SAMPLER_CLOCK})"] + [f"v(ph{k})" for k in range(STAGES)]
-    # the reference stays off, so the idle ring draws no current
-    return session.transient(label, events, ramps.stop(), saves, reference_on=1.0)
+    # the reference stays off, since the samplers' deck holds no DAC to take it
+    return session.transient(label, events, ramps.stop(), saves, step=RAMP_STEP, most=RAMP_STEP, reference_on=1.0)
 
 
 def clock_errors(time, values, vdd, ramps):
@@ -256,7 +259,8 @@ def effective_crossings(session, code, vdd, shapes):
 def figures():
     setting = Setting()
     vdd = setting.vdd
-    with Session(setting, "dnl", macro_deck(setting, "dnl")) as session:
+    # the search and the ring's run need the samplers, ring, bias and DAC
+    with Session(setting, "dnl", analog_deck(setting, "dnl")) as session:
         code, saturated, _ = search.search(session)
         time, values = session.transient("run", search.run_events(code), RUN_STOP, [f"v({node})" for node in NODES])
     window = ring_crossings(time, [values[:, k] for k in range(STAGES)], vdd)
@@ -264,9 +268,9 @@ def figures():
     if len(shapes) != 2 * STAGES:
         raise SimulationError(f"dnl: the last period holds {len(shapes)} of the {2 * STAGES} sampler and kind pairs")
 
-    # the same devices in the same order, the samplers' inputs driven alone
+    # the samplers alone, their inputs driven one by one, SCK from the control's clock stage
     body, forcing = ramp_body()
-    with Session(setting, "dnl_ramps", macro_deck(setting, "dnl ramps", forcing, body)) as session:
+    with Session(setting, "dnl_ramps", prefix_deck(setting, "dnl ramps", "sampler", forcing, body)) as session:
         effective = effective_crossings(session, code, vdd, shapes)
 
     # a crossing counts as sampled once the clock's midpoint plus the sampler's offset has passed it

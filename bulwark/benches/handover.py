@@ -1,14 +1,19 @@
 """Release from a long power-down with the held code, read from the filtered lines while the
 ring waits in reset: each line's error against its settled DC voltage, turned into the ring's
-frequency error through that line's own sensitivity."""
+frequency error through that line's own sensitivity. The release row takes its settling time,
+and the release_mismatch row its error at the first count; release_running checks the method
+against the running ring on the whole macro."""
 
 import numpy
 
 from bulwark import measure
 from bulwark.benches import search
-from bulwark.benches.release import CLOCK, RELEASE, SETTLE_CLOCKS
-from bulwark.spice import Session, SimulationError, Setting, check, code_events, macro_deck
+from bulwark.spice import Session, SimulationError, Setting, analog_deck, check, code_events
 
+# the wake-up logic's 32 MHz clock, SETTLE's length in its clocks, and PD's fall
+CLOCK = 1 / 32e6
+SETTLE_CLOCKS = 7
+RELEASE = 5e-9
 CLEAR_AFTER_RELEASE = 2e-9
 # START of the first count, 80 ns after the hand-over
 FIRST_COUNT = 300e-9
@@ -26,7 +31,8 @@ def probe(session, line, current):
 
 def figures():
     setting = Setting()
-    with Session(setting, "handover", macro_deck(setting, "handover", extra=PROBES)) as session:
+    # the lines, their buffers and the ring's sensitivity need the samplers, ring, bias and DAC
+    with Session(setting, "handover", analog_deck(setting, "handover", extra=PROBES)) as session:
         code, saturated, table = search.search(session)
         running = code_events(code) | {"clr": [(0, 1)]}
         nets = list(LINES) + list(DIODES.values())

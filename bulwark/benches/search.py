@@ -1,7 +1,7 @@
 """The trim search on the macro, in the bench's own ngspice session."""
 
 from bulwark import decode, measure, trim
-from bulwark.spice import SimulationError, code_events
+from bulwark.spice import Session, SimulationError, analog_deck, code_events
 
 START = 2.5e-9
 SEARCH_SKIP = 1e-9
@@ -69,6 +69,13 @@ def search(session):
 
     code, saturated, _ = trim.bracket(count)
     return code, saturated, frequencies
+
+
+def searched(setting, bench):
+    """search() in a session of its own on the samplers, ring, bias and DAC, the blocks that set
+    the ring's frequency, which take the macro's draws; returns its code, saturation and table."""
+    with Session(setting, f"{bench}_search", analog_deck(setting, f"{bench} search")) as session:
+        return search(session)
 
 
 def lsb_ps(frequency_hz):

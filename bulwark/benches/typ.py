@@ -2,7 +2,7 @@
 three conversions."""
 
 from bulwark.benches import search, words
-from bulwark.benches.release import CLOCK, RELEASE, SETTLE_CLOCKS
+from bulwark.benches.handover import CLOCK, RELEASE, SETTLE_CLOCKS
 from bulwark.spice import Session, Setting, code_events, macro_deck
 
 # CLR high between conversions, several times what the counters need at tt
@@ -11,8 +11,8 @@ GAP = 5e-9
 
 def figures():
     setting = Setting()
+    code, saturated, _ = search.searched(setting, "typ")
     with Session(setting, "typ", macro_deck(setting, "typ")) as session:
-        code, saturated, _ = search.search(session)
 
         # PD falls with IREF stepping on, SETTLE for seven clocks, the first START a clock later
         settle_end = RELEASE + SETTLE_CLOCKS * CLOCK

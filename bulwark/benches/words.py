@@ -8,7 +8,8 @@ from bulwark.spice import NODES, OUTPUTS, SAMPLER_CLOCK, SimulationError
 
 INTERVALS = (20e-9, 57.3e-9, 180e-9)
 READ_DELAY = 1e-9
-DONE_WITHIN = 25e-9
+# DONE rises 8.4, 14.1 and 6.6 ns after STOP at tt, ss and ff
+DONE_WITHIN = 20e-9
 
 
 def saves():

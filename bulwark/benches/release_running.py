@@ -1,15 +1,14 @@
-"""Release from a long power-down with the held code: the time to 1 % of the final frequency,
-the final frequency taken from the lines' settled DC voltages."""
+"""Release from a long power-down with the held code on the whole macro, the ring running from
+the release: the time to 1 % of the final frequency, the final frequency taken from the lines'
+settled DC voltages. It checks the handover bench's method, which the release row uses."""
 
 import numpy
 
 from bulwark import measure
 from bulwark.benches import search
+from bulwark.benches.handover import CLOCK, RELEASE, SETTLE_CLOCKS
 from bulwark.spice import Session, Setting, SimulationError, code_events, macro_deck
 
-CLOCK = 1 / 32e6
-SETTLE_CLOCKS = 7
-RELEASE = 5e-9
 # the tail's eight periods start about 20 ns after the hand-over at 224 ns
 RUN = 270e-9
 TAIL_PERIODS = 8
@@ -27,7 +26,7 @@ def line_pair(voltages):
 
 def figures():
     setting = Setting()
-    with Session(setting, "release", macro_deck(setting, "release")) as session:
+    with Session(setting, "release_running", macro_deck(setting, "release running")) as session:
         code, saturated, table = search.search(session)
         neighbour = code + 1 if code + 1 in table else code - 1
         if neighbour not in table:

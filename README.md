@@ -191,19 +191,26 @@ The project needs `signoff`, the sign-off command installed on the design machin
 of the specification on the project's benches at the tt, ss and ff corners, and with mismatch where the
 specification asks. Only a run whose last line is SIGNOFF PASS is signed off. The rows not met or not
 built yet are listed in `signoff/pending`, which `make check` prints. The command benches are in
-`bulwark/benches`, one module a bench. Each runs one ngspice session on the macro's own deck, with the
-bench's pMOS mirror feeding IREF and every input driven through 1 kOhm with 100 ps edges, searches its
-own trim code there, and measures on the same session, so a mismatch sample's code and figures come
-from the same devices. Every output is read as a bit only below 0.2 or above 0.8 of VDD.
+`bulwark/benches`, one module a bench, each with the bench's pMOS mirror feeding IREF and every input
+driven through 1 kOhm with 100 ps edges. `spice/tdc.spice` creates the samplers, ring, bias cell and
+DAC first, and a mismatch sample's draws follow creation order, so a deck that holds only the first
+blocks gives each of their devices the macro's draw. Each bench searches its own trim code on the
+samplers, ring, bias and DAC, with the control's own output gates standing in for the control (their
+inputs set from the control's logic) and 7 fF for each counter's clock input; at tt that deck runs the
+ring within 0.005 % of the macro's frequency at codes 6 and 16. The bench then measures at that code on
+the whole macro, except where a row needs less: the DNL bench runs the ring on the search's deck and
+its bisections on the samplers alone, and the release rows read the lines with the ring in reset on
+the search's deck. So a mismatch sample's code and figures come from the same devices. Every output is
+read as a bit only below 0.2 or above 0.8 of VDD.
 
 | Bench | What it measures |
 |---|---|
 | trim | the search, then the LSB at the searched code: the mean period of N0 over 2 periods from 40 ns after START, divided by 30; the search's own value beside it |
 | conv | 20, 57.3 and 180 ns conversions from the same history, read on DONE against the ring crossings up to the samplers' clock; linearity, gain, offset, power over the 180 ns conversion; a counter run of 1025 periods and a 1 us hold |
 | typ | release from power-down with SETTLE as the wake-up logic drives it, then the three conversions |
-| dnl | the last period's 30 crossings of the running ring, each moved by its sampler's effective crossing time for its kind, found by bisection with ramps at the ring's own slopes |
-| release | release from discharged lines: time to 1 % of the frequency that the code gives with the lines at their DC voltages |
-| handover | release from discharged lines with the ring held in reset: each line's error against its DC voltage, turned into the ring's frequency error through that line's own sensitivity (a current into the line moves it by about 3 mV for one ring run), at the first count 300 ns after PD falls; `signoff/handover.toml` runs it on mismatch samples at tt, ss and ff |
+| dnl | the last period's 30 crossings of the running ring, each moved by its sampler's effective crossing time for its kind, found by bisection with ramps at the ring's own slopes on the samplers alone, at a 10 ps maximum step |
+| handover (the release row's bench too) | release from discharged lines with the ring held in reset: each line's error against its DC voltage, turned into the ring's frequency error through that line's own sensitivity (a current into the line moves it by about 3 mV for one ring run); the time until that error stays within 1 %, and the error at the first count 300 ns after PD falls; `signoff/handover.toml` runs it on mismatch samples at tt, ss and ff |
+| release_running | the same release with the ring running on the whole macro: time to 1 % of the frequency that the code gives with the lines at their DC voltages; the check of the handover bench's method, which no row runs |
 | pd, stability, bias_noise, ring_start, dac_range, control, counter | plain decks: power-down current at codes 0 and 31, buffer phase margin and static error, .noise of the bias chain, first period after two histories, DAC range and headroom, control and counter timing |
 
 | Command | What it does |
