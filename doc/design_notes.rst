@@ -455,6 +455,18 @@ CI over its budget
    longest runs of trim, conv, typ, dnl and release reached 70 to 78 % of their time-outs there, so
    the time-outs are now about twice those runs.
 
+   With the searches, the DNL ring run and the release rows on the samplers, ring, bias and DAC and
+   the bisections on the samplers alone, the CI run on the commit "Benches on prefix decks" took 79
+   minutes (``signoff/tdc.toml`` 71, ``signoff/ring.toml`` 2, ``signoff/handover.toml`` 6) and about 370
+   bench core-minutes: dnl 156 in 23 runs of 5.7 to 7.8 minutes, conv 87 in three runs of 28.5 to 29.2,
+   trim 45 in six of 6.8 to 8.1, typ 34, handover 29 in six of 4.0 to 5.7, release 13 in three of 3.7
+   to 5.0. signoff starts the benches in the order of the specification's rows, so typ, whose row is
+   last, started 36 minutes in, when the trim, conv and dnl runs had all started, and ran alone for
+   its last 20 minutes. conv (three conversions of 257 ns of ring time in all and the counter's 5 us
+   run) and typ (a 600 ns run) are whole-macro runs at about 4 s a simulated ns, so each stays over the
+   12 minutes a bench is allowed, and the wall time stays over 30 minutes, while the 23 dnl runs of a
+   search, a ring run and seven or eight bisection steps keep the core-minutes over 180.
+
 Mismatch draws moved with the bias cell's device count
    The bias cell's hand-over fix added 23 MOS devices, and in a given sample the ring, samplers and
    counters, created after the bias cell, then drew other mismatch values (the DNL row with mismatch
@@ -481,7 +493,11 @@ CI past its 120-minute limit
    The release row is read from the lines with the ring in reset (the handover bench) instead of a
    300 ns run of the macro with the ring running; ``release_running`` keeps that run as the method's
    check. DONE rises 8.4, 14.1 and 6.6 ns after STOP at tt, ss and ff, so the conversions run 20 ns
-   after STOP instead of 25.
+   after STOP instead of 25. The CI run on the commit "Benches on prefix decks" read the same trim codes
+   and LSBs as before at all six points, the release at 159.7, 168.9 and 163.7 ns at tt, ss and ff
+   against 159.7, 170.2 and 165.1 ns from the running ring in the CI run before it (same circuits), and
+   the frequency error at the first count within 0.59 % over its six mismatch samples, whose draws the
+   new creation order changed.
 
 Sampler crossings moved with the time step
    On the samplers alone the DNL bench read 0.194 LSB at tt with the two crossing kinds 15.6 ps apart,
@@ -491,7 +507,9 @@ Sampler crossings moved with the time step
    51.0, 45.5 and 45.2 ps after the clock: at 20 ps the latch's regeneration is integrated coarsely
    enough that the low kind moves by 5.7 ps with the deck around it. The ramp runs now take a 10 ps
    maximum step, within 0.3 ps of 5 ps, at 1.5 times the 20 ps run's time. The ring's run stays at
-   20 ps: at 10 ps its DNL moved from 0.0688 to 0.0673 LSB.
+   20 ps: at 10 ps its DNL moved from 0.0688 to 0.0673 LSB. With the 10 ps step the CI run on the
+   commit "Benches on prefix decks" read 0.156, 0.303 and 0.070 LSB at tt, ss and ff, with the kinds
+   10.8, 13.7 and 8.8 ps apart, and 0.205 to 0.463 LSB over the 20 mismatch samples at tt (sample 12).
 
 Netlists
 --------

@@ -1,4 +1,5 @@
-"""The trim search on the macro, in the bench's own ngspice session."""
+"""The trim search in an ngspice session, and searched(), which gives it a session of its own on the
+macro's first blocks."""
 
 from bulwark import decode, measure, trim
 from bulwark.spice import Session, SimulationError, analog_deck, code_events

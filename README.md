@@ -37,8 +37,9 @@ change of the trim code. The macro uses the kit's 1.8 V MOS devices only.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of the commit "Bias cell: precharge buffers
-with lower offset, turned off only after the line-side switches open" with an empty HOME (`signoff run`
+Every figure below comes from the `.ci/run` on a clean clone of the commit "Benches on prefix decks:
+searches, the DNL ring run and the release rows on the samplers, ring, bias and DAC; DNL bisections on
+the samplers alone at a 10 ps step" with an empty HOME (`signoff run`
 on `signoff/tdc.toml`, `signoff/ring.toml` and `signoff/handover.toml`), with the ring drawn and
 extracted (capacitance only) and every other block simulated from its schematic. The commits after it
 change only documents and comments. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C,
@@ -52,15 +53,15 @@ the specification's locked list, in SIGNOFF PASS.
 |---|---|---|---|---|
 | LSB after trim at -40 C and 125 C (ps) | 120 to 130 | 125.37, 124.88 | 124.68, 124.57 | 125.14, 123.80 |
 | Trim code at -40 C and 125 C | reported | 8, 4 | 28, 19 | 6, 4 |
-| LSB at code 16 at -40 C and 125 C (ps) | reported | 110.08, 104.29 | 136.89, 127.29 | 101.50, 97.98 |
+| LSB at code 16 at -40 C and 125 C, search deck (ps) | reported | 110.09, 104.29 | 136.89, 127.28 | 101.50, 97.98 |
 | 57.3 ns result off the 20 to 180 ns line (LSB) | at most 1.5 | 0.566 | 0.099 | 0.431 |
-| Fine-phase DNL (LSB) | at most 0.5 | 0.118 | 0.304 | 0.053 |
-| Fine-phase DNL over 20 mismatch samples at tt (LSB) | at most 0.5 | 0.187 to 0.495 |  |  |
+| Fine-phase DNL (LSB) | at most 0.5 | 0.156 | 0.303 | 0.070 |
+| Fine-phase DNL over 20 mismatch samples at tt (LSB) | at most 0.5 | 0.205 to 0.463 |  |  |
 | Active power (mW) | at most 0.7 at tt | 0.637 | 0.519 | 0.934 |
 | Power-down current, worse of codes 0 and 31 (uA) | at most 5 at ff |  |  | 1.65 |
 | Precharge buffer phase margin, nbias and pbias (deg) | at least 60 | 110.5, 120.9 | 77.3, 122.2 | 94.5, 106.9 |
-| Release to 1 % of final frequency (ns) | at most 200 | 159.7 | 170.2 | 165.1 |
-| Frequency error at the first count after release, two mismatch samples (%) | at most 1 | 0.19, 0.23 | 0.16, 0.21 | 0.03, 0.04 |
+| Release to 1 % of final frequency, lines read with the ring in reset (ns) | at most 200 | 159.7 | 168.9 | 163.7 |
+| Frequency error at the first count after release, two mismatch samples (%) | at most 1 | 0.21, 0.59 | 0.01, 0.30 | 0.42, 0.51 |
 | Word error, 20, 57.3 and 180 ns and the counter run (LSB) | at most 1 | 1 | 0 | 1 |
 | Word error after power-down release, typ bench (LSB) | at most 1 at tt | 1 |  |  |
 
@@ -74,12 +75,15 @@ built bias cell misses the jitter row there. The jitter row itself needs the mod
 yet. The crossings of supply, temperature and passives with the process corners are tabled in
 `doc/crossings.rst`, generated from a run of `make crossings`.
 
-That CI run took 112 minutes on 8 cores and about 680 bench core-minutes (dnl 409 in 23 runs of 16 to 22
-minutes, conv 84, release 56, handover 50 in 6 runs, trim 45 in 6 runs, typ 34), against the budget of
-30 minutes and 180 core-minutes; `doc/design_notes.rst` (CI over its budget) says why. On the same
-machine the trim bench at tt and -40 C took 469 s on the commit before the bias change and 431 s on this
-one, so most of the rise over the previous run's 77 minutes comes from the machine, and about 10 minutes
-from `signoff/handover.toml`.
+The release row's figures come from the lines with the ring in reset. The running-ring release on the
+whole macro (release_running bench), in the CI run before this one on the same circuits, gave 159.7,
+170.2 and 165.1 ns.
+
+That CI run took 79 minutes on 8 cores and about 370 bench core-minutes (dnl 156 in 23 runs of 6 to 8
+minutes, conv 87 in 3 runs of 29, trim 45 in 6 runs, typ 34, handover 29 in 6 runs, release 13),
+against the budget of 30 minutes and 180 core-minutes; `doc/design_notes.rst` (CI over its budget) says
+why. The run before it, with every search and bisection on the whole macro, took 112 minutes and about
+680 core-minutes on the same machine.
 
 ## Ports
 
@@ -196,8 +200,9 @@ driven through 1 kOhm with 100 ps edges. `spice/tdc.spice` creates the samplers,
 DAC first, and a mismatch sample's draws follow creation order, so a deck that holds only the first
 blocks gives each of their devices the macro's draw. Each bench searches its own trim code on the
 samplers, ring, bias and DAC, with the control's own output gates standing in for the control (their
-inputs set from the control's logic) and 7 fF for each counter's clock input; at tt that deck runs the
-ring within 0.005 % of the macro's frequency at codes 6 and 16. The bench then measures at that code on
+inputs set from the control's logic) and 7 fF for each counter's clock input; at tt that deck ran the
+ring within 0.005 % of the macro's frequency at codes 6 and 16 (one search run of each deck, extracted
+ring, other blocks from their schematics). The bench then measures at that code on
 the whole macro, except where a row needs less: the DNL bench runs the ring on the search's deck and
 its bisections on the samplers alone, and the release rows read the lines with the ring in reset on
 the search's deck. So a mismatch sample's code and figures come from the same devices. Every output is
