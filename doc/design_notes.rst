@@ -487,9 +487,10 @@ CI past its 120-minute limit
    now creates the samplers, ring, bias cell and DAC first, so a deck of those blocks is a prefix of the
    macro's creation order and its devices keep their draws. The searches, the DNL bench's ring run and
    the release rows run on that deck (about 1,500 devices), with the control's own output gates
-   standing in for the control and 7 fF for each counter's clock input. It ran code 16 and code 6 at tt
-   at 313.822 and 267.619 MHz against the macro's 313.808 and 267.613 MHz, in 36 and 47 s of
-   transient against 76 and 71 s. The DNL bisections run on the samplers alone (about 620 devices).
+   standing in for the control and 7 fF for each counter's clock input. In one search run of each deck
+   at tt (extracted ring, other blocks from their schematics) it ran code 16 and code 6 at 313.822 and
+   267.619 MHz against the macro's 313.808 and 267.613 MHz, in 36 and 47 s of transient against 76
+   and 71 s. The DNL bisections run on the samplers alone (about 620 devices).
    The release row is read from the lines with the ring in reset (the handover bench) instead of a
    300 ns run of the macro with the ring running; ``release_running`` keeps that run as the method's
    check. DONE rises 8.4, 14.1 and 6.6 ns after STOP at tt, ss and ff, so the conversions run 20 ns
@@ -500,10 +501,11 @@ CI past its 120-minute limit
    new creation order changed.
 
 Sampler crossings moved with the time step
-   On the samplers alone the DNL bench read 0.194 LSB at tt with the two crossing kinds 15.6 ps apart,
+   On the samplers alone (``signoff sim signoff/tdc.toml dnl --corner tt --samples 0``, schematic
+   samplers, extracted ring) the DNL bench read 0.194 LSB at tt with the two crossing kinds 15.6 ps apart,
    against 0.118 LSB and 6.1 ps in the last CI run on the whole macro, and 0.134 LSB and 8.4 ps with a
    first stand-in that drove the clock stage straight from a source. The same ramps and ring waveforms
-   with a maximum step of 20, 10 and 5 ps put the high kind at 35.3, 34.6 and 34.4 ps and the low kind at
+   (that run's, nominal devices) with a maximum step of 20, 10 and 5 ps put the high kind at 35.3, 34.6 and 34.4 ps and the low kind at
    51.0, 45.5 and 45.2 ps after the clock: at 20 ps the latch's regeneration is integrated coarsely
    enough that the low kind moves by 5.7 ps with the deck around it. The ramp runs now take a 10 ps
    maximum step, within 0.3 ps of 5 ps, at 1.5 times the 20 ps run's time. The ring's run stays at
